@@ -1,0 +1,44 @@
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
+
+LIB = $(wildcard lib/antler/*.tcl)
+
+.PHONY: all layout netlist test unit dveb signoff clean
+
+all: layout netlist
+
+layout: build/gds/pnp_array.gds
+
+netlist: build/cells/pnp_array.spice
+
+build/gds/pnp_array.gds: layout/pnp_array.tcl design/pnp_array.tcl $(LIB)
+	@mkdir -p build/log
+	$(MAGIC) layout/pnp_array.tcl </dev/null >build/log/pnp_array.magic.log 2>&1 || { tail -n 20 build/log/pnp_array.magic.log; exit 1; }
+	@grep "pnp_array layout:" build/log/pnp_array.magic.log
+	@test -s $@
+
+build/cells/pnp_array.spice: cells/pnp_array.tcl design/pnp_array.tcl $(LIB)
+	tclsh cells/pnp_array.tcl $@
+
+build/extracted/pnp_array.spice: build/gds/pnp_array.gds cells/pnp_array.spice signoff/bandgap.toml
+	signoff extract signoff/bandgap.toml pnp_array
+
+unit:
+	tclsh tests/all.tcl
+
+dveb: build/extracted/pnp_array.spice
+	bin/antler dveb build/extracted/pnp_array.spice
+
+signoff: all
+	signoff run signoff/bandgap.toml
+
+# every step runs even after one fails, and the target fails if any did
+test: all
+	@status=0; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory dveb || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

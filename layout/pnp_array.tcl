@@ -1,0 +1,216 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/lib/antler/pnp.tcl
+source $root/design/pnp_array.tcl
+
+# unit geometry in um from the device cell's lower-left corner
+set collector_ring {0.13 0.625}
+set base_ring {0.945 1.305}
+set emitter {1.825 4.875}
+set guard_gap 1.0
+set guard_width 0.6
+set column_width 2.0
+
+proc paint_box {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc label_port {name layer index x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    port make $index
+}
+
+# the frame covers collector and base rings, so every vss terminal joins one metal1 mesh
+proc draw_frame {x y} {
+    global collector_ring base_ring pnp_size
+    lassign $collector_ring c0 c1
+    lassign $base_ring b0 b1
+    set far [expr {$pnp_size - $c0}]
+    set inner [expr {$pnp_size - $b1}]
+    paint_box metal1 [expr {$x + $c0}] [expr {$y + $c0}] [expr {$x + $b1}] [expr {$y + $far}]
+    paint_box metal1 [expr {$x + $inner}] [expr {$y + $c0}] [expr {$x + $far}] [expr {$y + $far}]
+    paint_box metal1 [expr {$x + $c0}] [expr {$y + $c0}] [expr {$x + $far}] [expr {$y + $b1}]
+    paint_box metal1 [expr {$x + $c0}] [expr {$y + $inner}] [expr {$x + $far}] [expr {$y + $far}]
+
+    # collector contacts on the left side only, since the right side is the next unit's left
+    set lo [expr {$c0 + 0.07}]
+    set hi [expr {$c1 - 0.075}]
+    paint_box viali [expr {$x + $lo}] [expr {$y + 0.8}] [expr {$x + $hi}] [expr {$y + 5.9}]
+
+    # base contacts on both sides
+    set lo [expr {$b0 + 0.055}]
+    set hi [expr {$b1 - 0.055}]
+    foreach {x0 x1} [list $lo $hi [expr {$pnp_size - $hi}] [expr {$pnp_size - $lo}]] {
+        paint_box viali [expr {$x + $x0}] [expr {$y + 1.9}] [expr {$x + $x1}] [expr {$y + 4.8}]
+    }
+}
+
+proc draw_emitter_pad {x y} {
+    global emitter
+    lassign $emitter e0 e1
+    paint_box metal2 [expr {$x + $e0}] [expr {$y + $e0}] [expr {$x + $e1}] [expr {$y + $e1}]
+    paint_box via1 [expr {$x + $e0 + 0.3}] [expr {$y + $e0 + 0.3}] [expr {$x + $e1 - 0.3}] [expr {$y + $e1 - 0.3}]
+}
+
+proc draw_via2 {x y} {
+    global pnp_size
+    set centre [expr {$pnp_size / 2.0}]
+    paint_box via2 [expr {$x + $centre - 0.8}] [expr {$y + $centre - 0.8}] \
+        [expr {$x + $centre + 0.8}] [expr {$y + $centre + 0.8}]
+}
+
+proc build {} {
+    global root pnp_map pnp_pitch pnp_size pnp_ratio pnp_cell emitter
+    global guard_gap guard_width column_width
+
+    set units [antler::pnp::placement $pnp_map $pnp_pitch]
+    set shape [antler::pnp::check $units $pnp_ratio]
+    set rows [dict get $shape rows]
+    set cols [dict get $shape cols]
+
+    drc off
+    snap internal
+    load pnp_array -silent
+    cellname rename pnp_array pnp_array
+
+    # units
+    foreach unit $units {
+        dict with unit {}
+        box ${x}um ${y}um ${x}um ${y}um
+        getcell $pnp_cell
+        identify [string tolower $name]
+    }
+
+    # vss mesh, dummies shorted whole
+    foreach unit $units {
+        dict with unit {}
+        draw_frame $x $y
+        if {$role eq "dummy"} {
+            paint_box metal1 [expr {$x + 1.2}] [expr {$y + 1.2}] \
+                [expr {$x + $pnp_size - 1.2}] [expr {$y + $pnp_size - 1.2}]
+        } else {
+            draw_emitter_pad $x $y
+        }
+    }
+
+    # emitter columns leave the array at both ends, each on metal3
+    set width [expr {($cols - 1) * $pnp_pitch + $pnp_size}]
+    set height [expr {($rows - 1) * $pnp_pitch + $pnp_size}]
+    set outer [expr {$guard_gap + $guard_width}]
+    set columns {}
+    foreach unit $units {
+        dict with unit {}
+        if {$role eq "q1"} {
+            dict set columns $col e1
+        } elseif {$role eq "q2" && ![dict exists $columns $col]} {
+            dict set columns $col e2
+        }
+    }
+    set strapped {}
+    foreach unit $units {
+        dict with unit {}
+        if {$role eq "q1"} {
+            draw_via2 $x $y
+        } elseif {$role eq "q2"} {
+            if {[dict get $columns $col] eq "e2"} {
+                draw_via2 $x $y
+            } else {
+                lappend strapped $row
+            }
+        }
+    }
+    set centre [expr {$pnp_size / 2.0}]
+    set ports {}
+    dict for {col net} $columns {
+        set cx [expr {$col * $pnp_pitch + $centre}]
+        set x0 [expr {$cx - $column_width / 2.0}]
+        set x1 [expr {$cx + $column_width / 2.0}]
+        paint_box metal3 $x0 [expr {-$outer}] $x1 [expr {$height + $outer}]
+        if {![dict exists $ports $net]} {
+            dict set ports $net [list $x0 $x1]
+        }
+    }
+
+    # rows of Q2 joined on metal2, for the units under the e1 column
+    lassign $emitter e0 e1
+    foreach row [lsort -unique -integer $strapped] {
+        set span {}
+        foreach unit $units {
+            if {[dict get $unit row] != $row || [dict get $unit role] eq "dummy"} {
+                continue
+            }
+            if {[dict get $unit role] eq "q1"} {
+                error "pnp layout: Q2 in row $row shares its row and column with Q1"
+            }
+            lappend span [dict get $unit x]
+            set y [dict get $unit y]
+        }
+        set span [lsort -real $span]
+        paint_box metal2 [expr {[lindex $span 0] + $e0}] [expr {$y + $e0}] \
+            [expr {[lindex $span end] + $e1}] [expr {$y + $e1}]
+    }
+
+    # guard ring
+    set lo [expr {-$outer}]
+    set hi_x [expr {$width + $outer}]
+    set hi_y [expr {$height + $outer}]
+    set in [expr {-$guard_gap}]
+    set in_x [expr {$width + $guard_gap}]
+    set in_y [expr {$height + $guard_gap}]
+    set sides [list \
+        [list $lo $lo $hi_x $in] \
+        [list $lo $in_y $hi_x $hi_y] \
+        [list $lo $lo $in $hi_y] \
+        [list $in_x $lo $hi_x $hi_y]]
+    foreach side $sides {
+        lassign $side x0 y0 x1 y1
+        paint_box psubdiff $x0 $y0 $x1 $y1
+        paint_box locali $x0 $y0 $x1 $y1
+        paint_box metal1 $x0 $y0 $x1 $y1
+    }
+    set inset 0.165
+    foreach side $sides {
+        lassign $side x0 y0 x1 y1
+        set x0 [expr {$x0 + $inset}]
+        set y0 [expr {$y0 + $inset}]
+        set x1 [expr {$x1 - $inset}]
+        set y1 [expr {$y1 - $inset}]
+        paint_box psubdiffcont $x0 $y0 $x1 $y1
+        paint_box viali $x0 $y0 $x1 $y1
+    }
+
+    # ports
+    set index 1
+    foreach net {e1 e2} {
+        lassign [dict get $ports $net] x0 x1
+        label_port $net metal3 $index $x0 [expr {$height + $guard_gap}] $x1 [expr {$height + $outer}]
+        incr index
+    }
+    label_port vss metal1 $index [expr {$width / 2.0 - 1.0}] $lo [expr {$width / 2.0 + 1.0}] $in
+
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set errors [drc listall count total]
+    foreach {why boxes} [drc listall why] {
+        puts "pnp_array layout: [llength $boxes] x $why [lrange $boxes 0 3]"
+    }
+
+    # save names the cell after its path, so write from inside each folder
+    file mkdir $root/build/mag $root/build/gds
+    cd $root/build/gds
+    gds write pnp_array
+    cd $root/build/mag
+    save pnp_array
+    cd $root
+    return $errors
+}
+
+if {[catch {build} result]} {
+    puts stderr "pnp_array layout: $result"
+    exit 1
+}
+puts "pnp_array layout: magic drc errors $result"
+quit -noprompt

@@ -1,0 +1,11 @@
+package require Tcl 8.6
+
+namespace eval ::antler {
+    variable library [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $library]]
+}
+
+source [file join $::antler::library spice.tcl]
+source [file join $::antler::library pnp.tcl]
+
+package provide antler 0.1

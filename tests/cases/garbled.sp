@@ -1,0 +1,9 @@
+divider printing a word for its figure
+vin in 0 dc 1.8
+r1 in out 3k
+r2 out 0 1k
+.control
+op
+echo vout = half
+.endc
+.end

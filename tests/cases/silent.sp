@@ -1,0 +1,8 @@
+divider printing nothing
+vin in 0 dc 1.8
+r1 in out 3k
+r2 out 0 1k
+.control
+op
+.endc
+.end

@@ -1,0 +1,124 @@
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib antler spice.tcl]
+
+set cases [file join $root tests cases]
+set runs [file join $root build run tests]
+
+proc deck {name} {
+    global cases
+    set channel [open [file join $cases $name.sp] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# a real run, against the hand value 1.8 V * 1k / 4k
+test run-divider {the divider prints 0.45 V} -body {
+    dict get [antler::spice::run [file join $runs divider] [deck divider] {vout}] vout
+} -result 4.500000e-01
+
+test run-folder {the run folder holds the deck, its log and one thread} -body {
+    set folder [file join $runs divider]
+    set channel [open [file join $folder .spiceinit] r]
+    set init [read $channel]
+    close $channel
+    list [file exists [file join $folder deck.sp]] [file exists [file join $folder run.log]] \
+        [regexp {set num_threads=1} $init] [regexp {set rndseed=1\M} $init] \
+        [regexp {set ngbehavior=hsa} $init]
+} -result {1 1 1 1 1}
+
+# runs that must fail
+test run-silent {a run that prints no figure fails} -body {
+    antler::spice::run [file join $runs silent] [deck silent] {vout}
+} -returnCodes error -match glob -result {*figure vout is missing from the ngspice output*}
+
+test run-garbled {a run that prints a word for its figure fails} -body {
+    antler::spice::run [file join $runs garbled] [deck garbled] {vout}
+} -returnCodes error -match glob -result {*figure vout is garbled: 'half'*}
+
+test run-missing-include {a missing include fails} -body {
+    antler::spice::run [file join $runs include] [deck missing_include] {vout}
+} -returnCodes error -match glob -result {*exit 1*}
+
+test run-unknown-subckt {an unknown subcircuit fails} -body {
+    antler::spice::run [file join $runs subckt] [deck unknown_subckt] {vout}
+} -returnCodes error -match glob -result {*exit 1*}
+
+test run-error-exit-zero {an error that ngspice exits 0 on still fails} -body {
+    antler::spice::run [file join $runs vector] [deck missing_vector] {vout}
+} -returnCodes error -match glob -result {*Error: RHS "v(nonode)" invalid*}
+
+test run-no-program {a missing ngspice fails} -setup {
+    set saved $antler::spice::program
+    set antler::spice::program [file join $root tests cases no-ngspice-here]
+} -body {
+    antler::spice::run [file join $runs program] [deck divider] {vout}
+} -cleanup {
+    set antler::spice::program $saved
+} -returnCodes error -match glob -result {*is not on the PATH}
+
+test run-time-out {a run past its guard fails} -setup {
+    set saved $antler::spice::guard_seconds
+    set antler::spice::guard_seconds 1
+} -body {
+    antler::spice::run [file join $runs long] [deck long] {vout}
+} -cleanup {
+    set antler::spice::guard_seconds $saved
+} -returnCodes error -match glob -result {*ended after 1 s*}
+
+# figures
+test figures-pick {only the names asked for are read} -body {
+    antler::spice::figures "a = 1\nb = 2.5e-3\nc = x" {a b}
+} -result {a 1 b 2.5e-3}
+
+test figures-twice {a figure printed twice with two values fails} -body {
+    antler::spice::figures "a = 1\na = 2" {a}
+} -returnCodes error -result {figure a is printed twice, as 1 and 2}
+
+test figures-empty {empty output fails} -body {
+    antler::spice::figures "" {a}
+} -returnCodes error -result {figure a is missing from the ngspice output}
+
+test figures-cut {a line cut after the sign fails} -body {
+    antler::spice::figures "a = " {a}
+} -returnCodes error -result {figure a is missing from the ngspice output}
+
+# deck fields
+test fill-fields {fields are filled} -body {
+    antler::spice::fill ".lib @models@ tt\n.temp @temp@" {models /m/lib.spice temp 27}
+} -result ".lib /m/lib.spice tt\n.temp 27"
+
+test fill-left-over {a field left unfilled fails} -body {
+    antler::spice::fill ".include @netlist@" {models x}
+} -returnCodes error -result {deck field @netlist@ is not filled}
+
+# kits
+test models-kit {the kit's combined library is found} -body {
+    file tail [antler::spice::models sky130A]
+} -result sky130.lib.spice
+
+test models-nokit {an unknown kit is refused} -body {
+    antler::spice::models nokit
+} -returnCodes error -result {kit 'nokit' is not known; known: sky130A}
+
+test models-no-root {a missing PDK_ROOT fails} -setup {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    antler::spice::models sky130A
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -result {PDK_ROOT is not set}
+
+test models-wrong-root {a PDK_ROOT without the kit fails} -setup {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) $cases
+} -body {
+    antler::spice::models sky130A
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {kit 'sky130A' has no model library at *}
+
+cleanupTests

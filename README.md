@@ -1,0 +1,32 @@
+# antler-bias
+
+antler-bias sizes a SKY130 bandgap reference and the mirror tree that hands its current to other blocks, draws both in Magic, and proves them on the laid-out, extracted blocks. The sizing tool, `antler`, is a Tcl 8.6 package in `lib/antler/` with the entry `bin/antler`. The design is described in `docs/`, and the specification is `signoff/bandgap.limits.toml`.
+
+The first block built is the PNP array of the bandgap core, `pnp_array`. The core, the amplifier, the resistor array and the mirror tree follow in later stages, and every item not built yet stands in `signoff/pending`.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make` | draws the layouts into `build/gds/` and types out the netlists into `build/cells/` |
+| `make test` | builds, runs the unit tests, the delta VEB bench on the extracted array, and `signoff run signoff/bandgap.toml`, and fails when any of them fails |
+
+`make test` runs every part even after one has failed. The unit tests end with a line `N passed, N failed`.
+
+## Sign-off
+
+The project's sign-off is `signoff run signoff/bandgap.toml`, a tool the project needs and does not build. Only SIGNOFF PASS, the last line of that run, is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which `.ci/run` prints at the end of every run.
+
+## Tools
+
+| Tool | Used for | How `.ci/run` gets it |
+|---|---|---|
+| signoff | DRC, LVS, extraction and the specification | must be on the PATH, since no registry has it |
+| tclsh 8.6 | the tool and its tests | Debian package tcl8.6 |
+| tcllib | the tool's later steps | Debian package tcllib |
+| ngspice | characterisation and benches | Debian package ngspice |
+| Magic | layout, with the kit's magicrc | Debian package magic |
+| netgen | LVS inside signoff | Debian package netgen-lvs |
+| KLayout | the kit's DRC deck inside signoff | Debian package klayout |
+
+`.ci/run` installs a missing tool from Debian's packages and fails with a message that names any tool it cannot get. The sky130A kit must be under `$PDK_ROOT`, and only the kit's processes there are used. The run needs nothing from HOME.
