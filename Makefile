@@ -3,7 +3,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 
 LIB = $(wildcard lib/antler/*.tcl)
 
-.PHONY: all layout netlist test unit dveb signoff clean
+.PHONY: all layout netlist test unit dveb signoff body-tc clean
 
 all: layout netlist
 
@@ -39,6 +39,11 @@ test: all
 	$(MAKE) --no-print-directory dveb || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
+
+# planning run of second review case 1, outside the tests
+body-tc:
+	bin/antler sim char/body_tc.sp tc_9632_0 tc_9632_1 tc_9445_0 tc_9445_1 \
+		veb_cold_9632_0 veb_cold_9632_1 veb_hot_9632_0 veb_hot_9632_1
 
 clean:
 	rm -rf build

@@ -183,3 +183,66 @@ proc ::antler::pnp::judge_dveb {measured temp_c ratio limit_pct} {
     return [dict create measured $measured hand $hand error_pct $error_pct \
         limit_pct $limit_pct pass [expr {abs($error_pct) <= $limit_pct}]]
 }
+
+# units as drawn in a saved .mag, with roles from their instance names
+proc ::antler::pnp::read_mag {path cell pitch} {
+    if {![file readable $path]} {
+        error "pnp layout: $path cannot be read"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {![regexp {^magscale (\d+) (\d+)$} [lsearch -inline -regexp $lines {^magscale }] -> num den]} {
+        error "pnp layout: $path has no magscale line"
+    }
+
+    # sky130A has a lambda of 10 nm
+    set unit_um [expr {0.01 * $num / $den}]
+
+    set found {}
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        if {![regexp "^use $cell\\s+(\\S+)" $line -> name]} {
+            continue
+        }
+        set transform [lsearch -inline -regexp [lrange $lines $i+1 $i+3] {^transform }]
+        if {![regexp {^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $transform -> a b c d e f]} {
+            error "pnp layout: $name has no transform that can be read"
+        }
+        if {$a != 1 || $b != 0 || $d != 0 || $e != 1} {
+            error "pnp layout: $name is turned or mirrored"
+        }
+        if {[regexp {^q1$} $name]} {
+            set role q1
+        } elseif {[regexp {^q2_\d+$} $name]} {
+            set role q2
+        } elseif {[regexp {^d\d+$} $name]} {
+            set role dummy
+        } else {
+            error "pnp layout: unit $name has no role"
+        }
+        set x [expr {$c * $unit_um}]
+        set y [expr {$f * $unit_um}]
+        foreach key {x y} {
+            set steps [expr {[set $key] / $pitch}]
+            if {abs($steps - round($steps)) > 1e-6} {
+                error [format "pnp layout: %s has %s = %.3f um, off the %s um pitch" $name $key [set $key] $pitch]
+            }
+        }
+        lappend found [list $name $role [expr {round($x / $pitch)}] [expr {round($y / $pitch)}] $x $y]
+    }
+    if {[llength $found] == 0} {
+        error "pnp layout: $path holds no $cell"
+    }
+
+    set top 0
+    foreach unit $found {
+        set top [expr {max($top, [lindex $unit 3])}]
+    }
+    set units {}
+    foreach unit $found {
+        lassign $unit name role col step x y
+        lappend units [dict create name $name role $role row [expr {$top - $step}] col $col x $x y $y]
+    }
+    return $units
+}

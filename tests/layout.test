@@ -1,0 +1,78 @@
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib antler pnp.tcl]
+source [file join $root design pnp_array.tcl]
+
+# the layout that make builds before the tests
+set built [file join $root build mag pnp_array.mag]
+set work [file join $root build test layout]
+file mkdir $work
+
+proc variant {name from to} {
+    global built work
+    set channel [open $built r]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        error "variant $name: '$from' is not in the built layout"
+    }
+    set path [file join $work $name.mag]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $path
+}
+
+test drawn-placement {the drawn array passes the placement check} -body {
+    antler::pnp::check [antler::pnp::read_mag $built $pnp_cell $pnp_pitch] $pnp_ratio
+} -result {rows 5 cols 5 units 25}
+
+test drawn-equals-map {each unit is drawn where the map puts it} -body {
+    set drawn {}
+    foreach unit [antler::pnp::read_mag $built $pnp_cell $pnp_pitch] {
+        dict with unit {}
+        lappend drawn [list [string tolower $name] $row $col]
+    }
+    set planned {}
+    foreach unit [antler::pnp::placement $pnp_map $pnp_pitch] {
+        dict with unit {}
+        lappend planned [list [string tolower $name] $row $col]
+    }
+    expr {[lsort $drawn] eq [lsort $planned]}
+} -result 1
+
+test drawn-missing {a missing layout fails} -body {
+    antler::pnp::read_mag [file join $work nothere.mag] $pnp_cell $pnp_pitch
+} -returnCodes error -match glob -result {pnp layout: * cannot be read}
+
+test drawn-garbled-transform {a garbled transform fails} -body {
+    set path [variant garbled "transform 1 0 2576 0 1 5152" "transform 1 0 2576 0 1 x"]
+    antler::pnp::read_mag $path $pnp_cell $pnp_pitch
+} -returnCodes error -result {pnp layout: d3 has no transform that can be read}
+
+test drawn-off-pitch {a unit off the pitch grid fails} -body {
+    set path [variant offgrid "transform 1 0 2576 0 1 5152" "transform 1 0 2580 0 1 5152"]
+    antler::pnp::read_mag $path $pnp_cell $pnp_pitch
+} -returnCodes error -result {pnp layout: d3 has x = 12.900 um, off the 6.44 um pitch}
+
+test drawn-turned {a turned unit fails} -body {
+    set path [variant turned "transform 1 0 2576 0 1 5152" "transform 0 1 2576 -1 0 5152"]
+    antler::pnp::read_mag $path $pnp_cell $pnp_pitch
+} -returnCodes error -result {pnp layout: d3 is turned or mirrored}
+
+test drawn-two-in-slot {two units drawn in one slot fail} -body {
+    set path [variant stacked "transform 1 0 2576 0 1 5152" "transform 1 0 1288 0 1 5152"]
+    antler::pnp::check [antler::pnp::read_mag $path $pnp_cell $pnp_pitch] $pnp_ratio
+} -returnCodes error -result {pnp placement: slot 0,1 holds d2 and d3}
+
+test drawn-one-to-seven {a Q2 unit drawn as a dummy fails} -body {
+    set path [variant seven "pnp_05v5_W3p40L3p40  q2_1" "pnp_05v5_W3p40L3p40  d17"]
+    antler::pnp::check [antler::pnp::read_mag $path $pnp_cell $pnp_pitch] $pnp_ratio
+} -returnCodes error -result {pnp placement: 7 Q2 units, not 8}
+
+test drawn-no-units {a layout without the device cell fails} -body {
+    antler::pnp::read_mag $built nosuchcell $pnp_pitch
+} -returnCodes error -match glob -result {pnp layout: * holds no nosuchcell}
+
+cleanupTests

@@ -10,6 +10,7 @@ The first block built is the PNP array of the bandgap core, `pnp_array`. The cor
 |---|---|
 | `make` | draws the layouts into `build/gds/` and types out the netlists into `build/cells/` |
 | `make test` | builds, runs the unit tests, the delta VEB bench on the extracted array, and `signoff run signoff/bandgap.toml`, and fails when any of them fails |
+| `make body-tc` | runs the planning deck `char/body_tc.sp` of the second review's first case, outside the tests |
 
 `make test` runs every part even after one has failed. The unit tests end with a line `N passed, N failed`.
 
@@ -23,7 +24,7 @@ The project's sign-off is `signoff run signoff/bandgap.toml`, a tool the project
 |---|---|---|
 | signoff | DRC, LVS, extraction and the specification | must be on the PATH, since no registry has it |
 | tclsh 8.6 | the tool and its tests | Debian package tcl8.6 |
-| tcllib | the tool's later steps | Debian package tcllib |
+| tcllib | the tool's later steps, not imported yet | Debian package tcllib, from the stage that first imports it |
 | ngspice | characterisation and benches | Debian package ngspice |
 | Magic | layout, with the kit's magicrc | Debian package magic |
 | netgen | LVS inside signoff | Debian package netgen-lvs |
