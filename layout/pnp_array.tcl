@@ -72,7 +72,6 @@ proc build {} {
     drc off
     snap internal
     load pnp_array -silent
-    cellname rename pnp_array pnp_array
 
     # units
     foreach unit $units {
@@ -134,21 +133,26 @@ proc build {} {
 
     # rows of Q2 joined on metal2, for the units under the e1 column
     lassign $emitter e0 e1
-    foreach row [lsort -unique -integer $strapped] {
+    foreach strap [lsort -unique -integer $strapped] {
         set span {}
+        set reached 0
         foreach unit $units {
-            if {[dict get $unit row] != $row || [dict get $unit role] eq "dummy"} {
+            dict with unit {}
+            if {$row != $strap || $role ne "q2"} {
                 continue
             }
-            if {[dict get $unit role] eq "q1"} {
-                error "pnp layout: Q2 in row $row shares its row and column with Q1"
+            lappend span $x
+            set strap_y $y
+            if {[dict get $columns $col] eq "e2"} {
+                set reached 1
             }
-            lappend span [dict get $unit x]
-            set y [dict get $unit y]
+        }
+        if {!$reached} {
+            error "pnp layout: the Q2 units of row $strap have no e2 column to join"
         }
         set span [lsort -real $span]
-        paint_box metal2 [expr {[lindex $span 0] + $e0}] [expr {$y + $e0}] \
-            [expr {[lindex $span end] + $e1}] [expr {$y + $e1}]
+        paint_box metal2 [expr {[lindex $span 0] + $e0}] [expr {$strap_y + $e0}] \
+            [expr {[lindex $span end] + $e1}] [expr {$strap_y + $e1}]
     }
 
     # guard ring

@@ -26,7 +26,7 @@ A p-tap guard ring 0.6 um wide surrounds the array 1 um outside the units, on di
 
 | Check | How | Result |
 |---|---|---|
-| placement | `antler::pnp::check` on the slot map, at every build | Q1 at the centroid of Q2, dummies fill the ring |
+| placement | `antler::pnp::check` on the slot map at every build, and on the units read back from the saved layout in `tests/layout.test` | Q1 at the centroid of Q2, dummies fill the ring |
 | DRC, LVS, extraction | `signoff run signoff/bandgap.toml` | pass, 25 devices and 3 ports, area 1,289.5 um2 |
 | delta VEB | `bin/antler dveb` on `build/extracted/pnp_array.spice`, 2.5 uA into each emitter at 27 C and tt | 54.47 mV against the hand value of 53.79 mV, 1.27% high, within the 3% limit |
 
