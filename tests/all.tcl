@@ -2,7 +2,6 @@
 set here [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
-set broken {}
 
 # each file in its own tclsh, so one that crashes is counted, not lost
 foreach file [lsort [glob -directory $here *.test]] {
@@ -19,7 +18,6 @@ foreach file [lsort [glob -directory $here *.test]] {
         }
     } else {
         puts "$name: no summary line, counted as one failure"
-        lappend broken $name
         incr failed
     }
 }

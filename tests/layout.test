@@ -42,6 +42,33 @@ test drawn-equals-map {each unit is drawn where the map puts it} -body {
     expr {[lsort $drawn] eq [lsort $planned]}
 } -result 1
 
+test drawn-reversed {units read in reverse file order land in the same slots} -body {
+    set channel [open $built r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set first [lsearch -regexp $lines {^use }]
+    set last [lindex [lsearch -all -regexp $lines {^use }] end]
+    set blocks {}
+    for {set i $first} {$i <= $last} {incr i 4} {
+        lappend blocks [join [lrange $lines $i $i+3] \n]
+    }
+    set text [join [concat [lrange $lines 0 $first-1] [lreverse $blocks] [lrange $lines $last+4 end]] \n]
+    set path [file join $work reversed.mag]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set forward {}
+    foreach unit [antler::pnp::read_mag $built $pnp_cell $pnp_pitch] {
+        lappend forward [list [dict get $unit name] [dict get $unit row] [dict get $unit col]]
+    }
+    set backward {}
+    foreach unit [antler::pnp::read_mag $path $pnp_cell $pnp_pitch] {
+        lappend backward [list [dict get $unit name] [dict get $unit row] [dict get $unit col]]
+    }
+    list [llength $backward] [expr {[lsort $forward] eq [lsort $backward]}] \
+        [expr {[lindex $backward 0] eq [lindex $forward end]}]
+} -result {25 1 1}
+
 test drawn-missing {a missing layout fails} -body {
     antler::pnp::read_mag [file join $work nothere.mag] $pnp_cell $pnp_pitch
 } -returnCodes error -match glob -result {pnp layout: * cannot be read}

@@ -55,6 +55,10 @@ test check-design {the design's map passes} -body {
     antler::pnp::check [antler::pnp::placement $map 6.44] 8
 } -result {rows 5 cols 5 units 25}
 
+test check-reversed {the same units in reverse order give the same shape} -body {
+    antler::pnp::check [lreverse [antler::pnp::placement $map 6.44]] 8
+} -result {rows 5 cols 5 units 25}
+
 test check-dummy-ring {dummies fill the ring and nothing else} -body {
     set inner 0
     foreach unit [antler::pnp::placement $map 6.44] {

@@ -39,4 +39,4 @@ The run of case 1 gave the figures below. The VEB1 shift is the change that the 
 | 9.632, the least box TC without it | 18.4 ppm/C | 63.5 ppm/C |
 | 9.445, where the larger of the two is least | 35.9 ppm/C | 35.8 ppm/C |
 
-At R2 / R1 = 9.632 the coefficient moves VEB1 by -3.2 mV at -40 C and by +8.8 mV at 125 C. The case estimated -1.9 mV and +5.4 mV with -1500 ppm/K. A ratio near 9.445 meets 40 ppm/C both ways with about 4 ppm/C to spare at tt, which is less than the 10 ppm/C that the budget gives to the corner spread, the ratio quantisation and the amplifier's drift. Stage 2 has to find the margin, for example in the curvature, before the ratio is fixed.
+At R2 / R1 = 9.632 the coefficient moves VEB1 by -3.23 mV at -40 C and by +8.76 mV at 125 C. The case estimated -1.9 mV and +5.4 mV with -1500 ppm/K. A hand calculation, VT times the logarithm of the change in branch current that the card's coefficient makes, gives -3.19 mV and +8.53 mV. A ratio near 9.445 meets 40 ppm/C both ways with about 4 ppm/C to spare at tt, which is less than the 10 ppm/C that the budget gives to the corner spread, the ratio quantisation and the amplifier's drift. Stage 2 has to find the margin, for example in the curvature, before the ratio is fixed.
