@@ -98,6 +98,16 @@ test drawn-one-to-seven {a Q2 unit drawn as a dummy fails} -body {
     antler::pnp::check [antler::pnp::read_mag $path $pnp_cell $pnp_pitch] $pnp_ratio
 } -returnCodes error -result {pnp placement: 7 Q2 units, not 8}
 
+test drawn-no-magscale {a layout without its magscale line fails} -body {
+    set path [variant noscale "magscale 1 2" "magscale"]
+    antler::pnp::read_mag $path $pnp_cell $pnp_pitch
+} -returnCodes error -match glob -result {pnp layout: * has no magscale line}
+
+test drawn-unknown-name {a unit whose name gives no role fails} -body {
+    set path [variant unnamed "pnp_05v5_W3p40L3p40  q1" "pnp_05v5_W3p40L3p40  qx"]
+    antler::pnp::read_mag $path $pnp_cell $pnp_pitch
+} -returnCodes error -result {pnp layout: unit qx has no role}
+
 test drawn-no-units {a layout without the device cell fails} -body {
     antler::pnp::read_mag $built nosuchcell $pnp_pitch
 } -returnCodes error -match glob -result {pnp layout: * holds no nosuchcell}

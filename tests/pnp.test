@@ -216,4 +216,12 @@ test dveb-missing {a missing figure fails} -body {
     antler::pnp::judge_dveb "" 27 8 3
 } -returnCodes error -result {delta VEB check: measured '' is not a number}
 
+test dveb-ratio-one {a ratio of 1 has no hand value and fails} -body {
+    antler::pnp::judge_dveb 0.05 27 1 3
+} -returnCodes error -result {delta VEB check: ratio 1 is not above 1}
+
+test dveb-garbled-ratio {a garbled ratio fails} -body {
+    antler::pnp::judge_dveb 0.05 27 8x 3
+} -returnCodes error -result {delta VEB check: ratio '8x' is not a number}
+
 cleanupTests
