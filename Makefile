@@ -1,9 +1,11 @@
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 
+PYTHON = $(or $(PYTHON_EXE),python3)
+
 LIB = $(wildcard lib/antler/*.tcl)
 
-.PHONY: all layout netlist test unit dveb signoff body-tc clean
+.PHONY: all layout netlist test unit net-check dveb signoff body-tc clean
 
 all: layout netlist
 
@@ -26,6 +28,9 @@ build/extracted/pnp_array.spice: build/gds/pnp_array.gds cells/pnp_array.spice s
 unit:
 	tclsh tests/all.tcl
 
+net-check: build/gds/pnp_array.gds
+	$(PYTHON) layout/net_check.py build/gds/pnp_array.gds pnp_array vss
+
 dveb: build/extracted/pnp_array.spice
 	bin/antler dveb build/extracted/pnp_array.spice
 
@@ -36,6 +41,7 @@ signoff: all
 test: all
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory net-check || status=1; \
 	$(MAKE) --no-print-directory dveb || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status

@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/lib/antler/pnp.tcl
+source $root/lib/antler/magic.tcl
 source $root/design/pnp_array.tcl
 
 # unit geometry in um from the device cell's lower-left corner
@@ -62,7 +63,7 @@ proc draw_via2 {x y} {
 
 proc build {} {
     global root pnp_map pnp_pitch pnp_size pnp_ratio pnp_cell emitter
-    global guard_gap guard_width column_width
+    global guard_gap guard_width column_width collector_ring
 
     set units [antler::pnp::placement $pnp_map $pnp_pitch]
     set shape [antler::pnp::check $units $pnp_ratio]
@@ -184,6 +185,18 @@ proc build {} {
         paint_box viali $x0 $y0 $x1 $y1
     }
 
+    # frame joined to the ring across the whole of each side, so the emitter currents return in metal
+    set frame [lindex $collector_ring 0]
+    set frame_x [expr {$width - $frame}]
+    set frame_y [expr {$height - $frame}]
+    foreach bridge [list \
+        [list $lo $lo $hi_x $frame] \
+        [list $lo $frame_y $hi_x $hi_y] \
+        [list $lo $lo $frame $hi_y] \
+        [list $frame_x $lo $hi_x $hi_y]] {
+        paint_box metal1 {*}$bridge
+    }
+
     # ports
     set index 1
     foreach net {e1 e2} {
@@ -191,15 +204,13 @@ proc build {} {
         label_port $net metal3 $index $x0 [expr {$height + $guard_gap}] $x1 [expr {$height + $outer}]
         incr index
     }
-    label_port vss metal1 $index [expr {$width / 2.0 - 1.0}] $lo [expr {$width / 2.0 + 1.0}] $in
 
-    select top cell
-    drc on
-    drc check
-    drc catchup
-    set errors [drc listall count total]
-    foreach {why boxes} [drc listall why] {
-        puts "pnp_array layout: [llength $boxes] x $why [lrange $boxes 0 3]"
+    # vss on the left side, where no emitter column passes over it
+    label_port vss metal1 $index $lo [expr {$height / 2.0 - 1.0}] $in [expr {$height / 2.0 + 1.0}]
+
+    lassign [antler::magic::drc_errors] errors reasons
+    foreach {why count} $reasons {
+        puts "pnp_array layout: $count x $why"
     }
 
     # save names the cell after its path, so write from inside each folder
@@ -216,5 +227,5 @@ if {[catch {build} result]} {
     puts stderr "pnp_array layout: $result"
     exit 1
 }
-puts "pnp_array layout: magic drc errors $result"
+puts "pnp_array layout: magic drc errors $result in the full rules"
 quit -noprompt

@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+import sys
+
+import klayout.db as db
+
+# sky130 GDS layer and datatype, bottom of the stack first
+LAYERS = {
+    "tap": (65, 44),
+    "diff": (65, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+}
+CONTACTS = [
+    ("tap", "licon"),
+    ("diff", "licon"),
+    ("licon", "li1"),
+    ("li1", "mcon"),
+    ("mcon", "met1"),
+    ("met1", "via"),
+    ("via", "met2"),
+    ("met2", "via2"),
+    ("via2", "met3"),
+    ("met3", "via3"),
+    ("via3", "met4"),
+    ("met4", "via4"),
+    ("via4", "met5"),
+]
+METALS = ["li1", "met1", "met2", "met3", "met4", "met5"]
+LABEL_DATATYPE = 5
+PIN_DATATYPE = 16
+
+
+class CannotRun(Exception):
+    pass
+
+
+def um(layout, box):
+    scale = layout.dbu
+    return (f"({box.left * scale:.3f}, {box.bottom * scale:.3f}) to "
+            f"({box.right * scale:.3f}, {box.top * scale:.3f}) um")
+
+
+# labels drawn in the cell itself, each with the pin shapes under it
+def ports(layout, cell):
+    found = []
+    for metal in METALS:
+        layer = LAYERS[metal][0]
+        labels = layout.find_layer(layer, LABEL_DATATYPE)
+        if labels is None:
+            continue
+        pins = layout.find_layer(layer, PIN_DATATYPE)
+        pin_region = db.Region(cell.shapes(pins)) if pins is not None else db.Region()
+        for shape in cell.shapes(labels).each():
+            if not shape.is_text():
+                continue
+            point = db.Point(shape.text.x, shape.text.y)
+            marker = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            found.append((shape.text.string, metal, point, pin_region.interacting(marker)))
+    return found
+
+
+def load(path, cell_name):
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CannotRun(f"{path} cannot be read as GDS: {str(error).splitlines()[0]}")
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise CannotRun(f"{path} has no cell {cell_name}")
+
+    # device cells carry labels of their own, so read the ports before flattening
+    found = ports(layout, cell)
+    cell.flatten(True)
+    return layout, cell, found
+
+
+def extract(layout, cell):
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    l2n.threads = 1
+    regions = {}
+    for name, (layer, datatype) in LAYERS.items():
+        regions[name] = l2n.make_layer(layout.layer(layer, datatype), name)
+        l2n.connect(regions[name])
+    for lower, upper in CONTACTS:
+        l2n.connect(regions[lower], regions[upper])
+    for metal in METALS:
+        text = l2n.make_text_layer(layout.layer(LAYERS[metal][0], LABEL_DATATYPE), metal + "_label")
+        l2n.connect(regions[metal], text)
+    l2n.extract_netlist()
+    return l2n, regions
+
+
+def shapes(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+
+def check(path, cell_name, net_name):
+    layout, cell, found = load(path, cell_name)
+    l2n, regions = extract(layout, cell)
+    faults = []
+
+    # the named net, one piece however often it is labelled
+    labelled = [port for port in found if port[0] == net_name]
+    if not labelled:
+        raise CannotRun(f"{cell_name} has no label {net_name} on metal")
+    nets = {}
+    for name, metal, point, _ in labelled:
+        net = l2n.probe_net(regions[metal], point)
+        if net is None:
+            raise CannotRun(f"label {name} at {um(layout, db.Box(point, point))} is on no {metal}")
+        nets[net.cluster_id] = net
+    if len(nets) > 1:
+        faults.append(f"{net_name} is labelled on {len(nets)} separate nets")
+    net = next(iter(nets.values()))
+
+    # every tap reaches the net through contacts and metal, not through the substrate
+    taps = shapes(layout, cell, "tap").merged()
+    if taps.is_empty():
+        raise CannotRun(f"{cell_name} has no tap")
+    loose = (taps - l2n.shapes_of_net(net, regions["tap"], True)).merged()
+    for piece in loose.each():
+        faults.append(f"tap at {um(layout, piece.bbox())} is not joined to {net_name} in metal")
+
+    # a via stack dropped on a pin from above must meet nothing of another net
+    pins = 0
+    for name, metal, point, pin in found:
+        if pin.is_empty():
+            faults.append(f"port {name} on {metal} has no pin shape")
+            continue
+        pins += 1
+        own = l2n.probe_net(regions[metal], point)
+        for upper in METALS[METALS.index(metal) + 1:]:
+            others = shapes(layout, cell, upper)
+            if own is not None:
+                others -= l2n.shapes_of_net(own, regions[upper], True)
+            for piece in (others & pin).merged().each():
+                faults.append(f"port {name} pin at {um(layout, pin.bbox())} lies under {upper} "
+                              f"of another net at {um(layout, piece.bbox())}")
+
+    return faults, taps.count(), pins
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        print("usage: net_check.py GDS CELL NET", file=sys.stderr)
+        return 2
+    path, cell_name, net_name = arguments
+    try:
+        faults, taps, pins = check(path, cell_name, net_name)
+    except CannotRun as error:
+        print(f"{cell_name} net check: {error}", file=sys.stderr)
+        return 2
+    for fault in faults:
+        print(f"{cell_name} net check: {fault}")
+    verdict = "fail" if faults else "pass"
+    print(f"{cell_name} net check: {taps} taps, {pins} pins, {len(faults)} faults: {verdict}")
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import klayout.db as db
+
+TAP = (65, 44)
+LICON = (66, 44)
+LI1 = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA = (68, 44)
+MET2 = (69, 20)
+MET3 = (70, 20)
+
+
+def box(x0, y0, x1, y1):
+    return db.DBox(x0, y0, x1, y1)
+
+
+def paint(layout, cell, layer, shape):
+    cell.shapes(layout.layer(*layer)).insert(shape)
+
+
+def label(layout, cell, layer, name, x0, y0, x1, y1, pin=True):
+    cell.shapes(layout.layer(layer[0], 5)).insert(db.DText(name, db.DTrans(db.DVector((x0 + x1) / 2, (y0 + y1) / 2))))
+    if pin:
+        cell.shapes(layout.layer(layer[0], 16)).insert(box(x0, y0, x1, y1))
+
+
+# a tap with its contact stack up to metal1
+def tie(layout, cell, outline, contact):
+    for layer in (TAP, LI1, MET1):
+        paint(layout, cell, layer, outline)
+    for layer in (LICON, MCON):
+        paint(layout, cell, layer, contact)
+
+
+def ring(layout, cell):
+    scale = layout.dbu
+    outer = db.Region(db.Box(0, 0, round(20 / scale), round(20 / scale)))
+    hole = db.Region(db.Box(round(2 / scale), round(2 / scale), round(18 / scale), round(18 / scale)))
+    tie(layout, cell, outer - hole, box(0.5, 0.5, 0.67, 0.67))
+
+
+def draw(case):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("tiny")
+    if case != "no_tap":
+        ring(layout, cell)
+        tie(layout, cell, box(8, 8, 12, 12), box(9, 9, 9.17, 9.17))
+    else:
+        paint(layout, cell, MET1, box(0, 8, 2, 12))
+    if case in ("joined", "covered", "own_cover", "no_pin"):
+        paint(layout, cell, MET1, box(11, 9.5, 19, 10.5))
+    label(layout, cell, MET1, "vss", 0, 9, 2, 11, pin=(case != "no_pin"))
+    if case == "covered":
+        paint(layout, cell, MET3, box(0.5, 0, 1.5, 20))
+        label(layout, cell, MET3, "e1", 0.5, 19, 1.5, 20)
+    if case == "own_cover":
+        paint(layout, cell, VIA, box(0.5, 12, 0.7, 12.2))
+        paint(layout, cell, MET2, box(0, 8, 2, 16))
+    if case == "twice":
+        label(layout, cell, MET1, "vss", 9.5, 9.5, 10.5, 10.5)
+    return layout
+
+
+def main(arguments):
+    folder = arguments[0]
+    os.makedirs(folder, exist_ok=True)
+    for case in arguments[1:]:
+        draw(case).write(os.path.join(folder, case + ".gds"))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,102 @@
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root layout net_check.py]
+set cases [file join $root tests cases]
+set work [file join $root build test net_check]
+
+if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+    set python $env(PYTHON_EXE)
+} else {
+    set python python3
+}
+
+proc net_check {args} {
+    global python script
+    set status [catch {exec $python $script {*}$args 2>@1} output options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $code $output]
+}
+
+# small layouts drawn at test time
+file delete -force $work
+exec $python [file join $cases draw_net_cases.py] $work \
+    joined unjoined covered own_cover twice no_pin no_tap 2>@1
+
+proc drawn {name} {
+    global work
+    return [file join $work $name.gds]
+}
+
+test built-array {the built PNP array has every tap on vss and its pins clear} -body {
+    net_check [file join $root build gds pnp_array.gds] pnp_array vss
+} -result {0 {pnp_array net check: 27 taps, 3 pins, 0 faults: pass}}
+
+test joined {a tap joined to the ring in metal passes} -body {
+    net_check [drawn joined] tiny vss
+} -result {0 {tiny net check: 2 taps, 1 pins, 0 faults: pass}}
+
+test unjoined {a tap reaching vss only through the substrate fails at its place} -body {
+    net_check [drawn unjoined] tiny vss
+} -result {1 {tiny net check: tap at (8.000, 8.000) to (12.000, 12.000) um is not joined to vss in metal
+tiny net check: 2 taps, 1 pins, 1 faults: fail}}
+
+test pin-covered {a pin under metal3 of another net fails} -body {
+    net_check [drawn covered] tiny vss
+} -result {1 {tiny net check: port vss pin at (0.000, 9.000) to (2.000, 11.000) um lies under met3 of another net at (0.500, 9.000) to (1.500, 11.000) um
+tiny net check: 2 taps, 2 pins, 1 faults: fail}}
+
+test pin-own-cover {a pin under metal of its own net passes} -body {
+    net_check [drawn own_cover] tiny vss
+} -result {0 {tiny net check: 2 taps, 1 pins, 0 faults: pass}}
+
+test labelled-twice {a net labelled on two separate pieces fails} -body {
+    net_check [drawn twice] tiny vss
+} -match glob -result {1 {tiny net check: vss is labelled on 2 separate nets*2 faults: fail}}
+
+test no-pin {a port label without a pin shape fails} -body {
+    net_check [drawn no_pin] tiny vss
+} -result {1 {tiny net check: port vss on met1 has no pin shape
+tiny net check: 2 taps, 0 pins, 1 faults: fail}}
+
+# inputs that leave nothing to judge
+test no-tap {a cell without a tap cannot pass} -body {
+    net_check [drawn no_tap] tiny vss
+} -result {2 {tiny net check: tiny has no tap}}
+
+test no-label {a net without a label cannot pass} -body {
+    net_check [drawn joined] tiny vdd
+} -result {2 {tiny net check: tiny has no label vdd on metal}}
+
+test no-cell {a GDS without the cell fails} -body {
+    net_check [drawn joined] nosuchcell vss
+} -match glob -result {2 {nosuchcell net check: * has no cell nosuchcell}}
+
+test missing-gds {a missing GDS fails} -body {
+    net_check [file join $work nothere.gds] tiny vss
+} -match glob -result {2 {tiny net check: * cannot be read as GDS: Unable to open file*}}
+
+test garbled-gds {a file that is not GDS fails} -body {
+    net_check [file join $cases garbled.sp] tiny vss
+} -match glob -result {2 {tiny net check: * cannot be read as GDS: *}}
+
+test cut-gds {a GDS cut off mid-stream fails} -body {
+    set channel [open [drawn joined] rb]
+    set bytes [read $channel 200]
+    close $channel
+    set path [file join $work cut.gds]
+    set channel [open $path wb]
+    puts -nonewline $channel $bytes
+    close $channel
+    net_check $path tiny vss
+} -match glob -result {2 {tiny net check: * cannot be read as GDS: *}}
+
+test usage {a call without its three arguments fails} -body {
+    net_check [drawn joined] tiny
+} -result {2 {usage: net_check.py GDS CELL NET}}
+
+cleanupTests
