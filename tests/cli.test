@@ -4,26 +4,59 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set antler [file join $root bin antler]
 set cases [file join $root tests cases]
 
+set usage "usage: antler dveb NETLIST\n       antler sim DECK FIGURE..."
+
+# exit code and output of one run; a child that did not exit is an error
 proc antler {args} {
     global antler
-    set status [catch {exec [info nameofexecutable] $antler {*}$args 2>@1} output]
-    return [list $status $output]
+    if {![catch {exec [info nameofexecutable] $antler {*}$args 2>@1} output options]} {
+        return [list 0 $output]
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        error "antler $args did not exit: $code $output"
+    }
+    regsub {\n?child process exited abnormally$} $output {} output
+    return [list [lindex $code 2] $output]
 }
 
-test cli-usage {no command fails} -body {
-    lindex [antler] 0
-} -result 1
+# usage
+test cli-usage {no command prints the usage and exits 2} -body {
+    antler
+} -result [list 2 $usage]
 
+test cli-unknown {an unknown command prints the usage and exits 2} -body {
+    antler size [file join $cases divider.sp]
+} -result [list 2 $usage]
+
+test cli-dveb-arguments {dveb without a netlist or with two prints the usage and exits 2} -body {
+    list [antler dveb] [antler dveb [file join $cases pnp_array_1to7.spice] [file join $cases divider.sp]]
+} -result [list [list 2 $usage] [list 2 $usage]]
+
+test cli-sim-arguments {sim without a figure prints the usage and exits 2} -body {
+    antler sim [file join $cases divider.sp]
+} -result [list 2 $usage]
+
+# sim
+test sim-divider {sim prints the divider's figure and exits 0} -body {
+    antler sim [file join $cases divider.sp] vout
+} -result {0 {vout = 4.500000e-01}}
+
+test sim-not-finite {sim of a deck whose figure is not finite exits 1} -body {
+    antler sim [file join $cases runner_not_finite.sp] vout
+} -match glob -result {1 {antler sim: ngspice run *: figure vout is not finite: '-inf' (see *)}}
+
+# dveb
 test dveb-missing-netlist {a missing netlist fails} -body {
     antler dveb [file join $cases nothere.spice]
-} -match glob -result {1 {antler dveb: netlist * cannot be read*}}
+} -match glob -result {1 {antler dveb: netlist * cannot be read}}
 
 test dveb-cut-netlist {a netlist cut off mid-line fails} -body {
     antler dveb [file join $cases pnp_array_cut.spice]
-} -match glob -result {1 {antler dveb: ngspice run *}}
+} -match glob -result {1 {antler dveb: ngspice run *: exit 1, ngspice reports 'Error: Mismatch of .subckt ... .ends statements!', see *}}
 
 test dveb-one-to-seven {a 1:7 array fails the bench at 50.3 mV} -body {
     antler dveb [file join $cases pnp_array_1to7.spice]
-} -match glob -result {1 {pnp_array delta VEB: 50.* mV * hand value 53.785 mV, -*: fail*}}
+} -match glob -result {1 {pnp_array delta VEB: 50.* mV * hand value 53.785 mV, -*: fail}}
 
 cleanupTests

@@ -29,6 +29,22 @@ test run-folder {the run folder holds the deck, its log and one thread} -body {
         [regexp {set ngbehavior=hsa} $init]
 } -result {1 1 1 1 1}
 
+test run-alarm-words {a title and echo lines with alarming words pass} -body {
+    dict get [antler::spice::run [file join $runs alarm_words] [deck runner_alarm_words] {vout}] vout
+} -result 4.500000e-01
+
+# the root of 2.8 = c/1k + atan(c - 5) + atan(5) is 11.376 V
+test run-gmin-stepping {a run that fails gmin stepping and converges by source stepping passes} -body {
+    set vout [dict get [antler::spice::run [file join $runs gmin] [deck runner_gmin_stepping] {vout}] vout]
+    set channel [open [file join $runs gmin run.log] r]
+    set log [read $channel]
+    close $channel
+    list [regexp -line {^Warning: Dynamic gmin stepping failed$} $log] \
+        [regexp -line {^Warning: singular matrix: } $log] \
+        [regexp -line {^Note: Source stepping completed$} $log] \
+        [expr {abs($vout - 11.376) < 0.005}]
+} -result {1 1 1 1}
+
 # runs that must fail
 test run-silent {a run that prints no figure fails} -body {
     antler::spice::run [file join $runs silent] [deck silent] {vout}
@@ -49,6 +65,30 @@ test run-unknown-subckt {an unknown subcircuit fails} -body {
 test run-error-exit-zero {an error that ngspice exits 0 on still fails} -body {
     antler::spice::run [file join $runs vector] [deck missing_vector] {vout}
 } -returnCodes error -match glob -result {*Error: RHS "v(nonode)" invalid*}
+
+test run-not-finite {a run whose figure is minus infinity fails} -body {
+    antler::spice::run [file join $runs not_finite] [deck runner_not_finite] {vout}
+} -returnCodes error -match glob -result {*figure vout is not finite: '-inf'*}
+
+test run-no-convergence {a run with no operating point fails} -body {
+    antler::spice::run [file join $runs convergence] [deck runner_no_convergence] {vout}
+} -returnCodes error -match glob \
+    -result {*exit 1, ngspice reports 'Error: Transient op failed, timestep too small'*}
+
+test run-failed-measure {a failed measure fails though the figure is printed} -body {
+    antler::spice::run [file join $runs measure] [deck runner_failed_measure] {vout}
+} -returnCodes error -match glob \
+    -result {*: ngspice reports 'Error: measure  tx  when(WHEN) : out of interval'*}
+
+test run-no-value {a figure printed without a value fails, naming the figure} -body {
+    antler::spice::run [file join $runs no_value] [deck runner_no_value] {vout}
+} -returnCodes error -match glob \
+    -result {*: figure vout has no value, ngspice reports 'Error: &nothere: no such variable.'*}
+
+test run-ignored-line {an instance line that ngspice ignores fails} -body {
+    antler::spice::run [file join $runs ignored] [deck runner_ignored_line] {vout}
+} -returnCodes error -match glob \
+    -result {*: ngspice reports 'Warning: 'r1 in 3k' is not a valid resistor instance line, ignored!'*}
 
 test run-no-program {a missing ngspice fails} -setup {
     set saved $antler::spice::program
@@ -83,7 +123,72 @@ test figures-empty {empty output fails} -body {
 
 test figures-cut {a line cut after the sign fails} -body {
     antler::spice::figures "a = " {a}
-} -returnCodes error -result {figure a is missing from the ngspice output}
+} -returnCodes error -result {figure a has no value}
+
+test figures-nan {nan fails} -body {
+    antler::spice::figures "a = nan" {a}
+} -returnCodes error -result {figure a is not finite: 'nan'}
+
+test figures-minus-nan {-nan fails} -body {
+    antler::spice::figures "a = -nan" {a}
+} -returnCodes error -result {figure a is not finite: '-nan'}
+
+test figures-inf {inf fails} -body {
+    antler::spice::figures "a = inf" {a}
+} -returnCodes error -result {figure a is not finite: 'inf'}
+
+test figures-minus-inf {-inf fails} -body {
+    antler::spice::figures "a = -inf" {a}
+} -returnCodes error -result {figure a is not finite: '-inf'}
+
+test figures-other-spellings {other spellings of nan and inf, and an overflow, fail} -body {
+    lmap value {NaN Inf -Infinity 1e400} {
+        catch {antler::spice::figures "a = $value" {a}} message
+        set message
+    }
+} -result {{figure a is not finite: 'NaN'} {figure a is not finite: 'Inf'} {figure a is not finite: '-Infinity'} {figure a is not finite: '1e400'}}
+
+# error lines, as ngspice 45 prints them
+test errors-ngspice {each of ngspice's error lines is found} -body {
+    set lines {
+        {Error: Could not find include file nothere.spice}
+        {ERROR: fatal error in ngspice, exit(1)}
+        {Error: unknown subckt: x2 out 0 nosuchcell}
+        {    Simulation interrupted due to error!}
+        {Error: incomplete or empty netlist}
+        {Error on line 3 or its substitute:}
+        {  unknown parameter (foo) }
+        {could not find a valid modelname}
+        {model name is not found}
+        {Warning: 'r1 in 3k' is not a valid resistor instance line, ignored!}
+        {Error: Transient op failed, timestep too small}
+        {doAnalyses: OP:  Timestep too small; trouble with node "b"}
+        {op simulation(s) aborted}
+        {DC solution failed -}
+        {Transient solution failed -}
+        {Error: measure  tx  when(WHEN) : out of interval}
+        { meas tran tx when v(a)=2 rise=1 failed!}
+        { .meas tran tx when v(a)=2 rise=1 failed!}
+        {Error: &nothere: no such variable.}
+        {Error: RHS "v(nonode)" invalid}
+    }
+    lmap line $lines {
+        expr {[llength [antler::spice::errors $line]] == 1 ? "found" : "missed: $line"}
+    }
+} -result [lrepeat 20 found]
+
+test errors-warnings {stepping warnings, notes, titles and echoes are not errors} -body {
+    antler::spice::errors [join {
+        {Warning: Dynamic gmin stepping failed}
+        {Warning: True gmin stepping failed}
+        {Warning: source stepping failed}
+        {Warning: singular matrix:  check node b}
+        {Note: vnov: has no value, DC 0 assumed}
+        {Circuit: amplifier offset error bench}
+        {offset error budget: no trim step failed}
+        {trim code not found in this bench}
+    } \n]
+} -result {}
 
 # deck fields
 test fill-fields {fields are filled} -body {

@@ -7,18 +7,21 @@ namespace eval ::antler::spice {
 
     variable kits {sky130A libs.tech/combined/sky130.lib.spice}
 
+    # ngspice's own error lines, anchored as ngspice prints them, so that no title or echo matches.
+    # gmin, source stepping and singular matrix warnings are left out, as ngspice often converges after them.
+    # an instance line ignored with a warning is an error, since the run then simulates another circuit.
     variable error_patterns {
-        {(?i)\merror\M}
-        {(?i)could not}
-        {(?i)not found}
-        {(?i)\mfailed\M}
-        {(?i)singular matrix}
-        {(?i)timestep too small}
-        {(?i)simulation interrupted}
-        {(?i)no such}
-        {(?i)unknown (model|subckt|device|parameter)}
-        {(?i)too few}
-        {(?i)fatal}
+        {^Error\M}
+        {^ERROR: fatal error}
+        {^\s+Simulation interrupted due to error!$}
+        {^\s+unknown parameter \(\S+\)\s*$}
+        {^could not find a valid modelname$}
+        {^model name is not found$}
+        {^Warning: '.*' is not a valid \w+ instance line, ignored!$}
+        {^(DC|Transient) solution failed -$}
+        {^doAnalyses: }
+        {^\w+ simulation\(s\) aborted$}
+        {(?i)^\s*\.?meas(ure)?\s.*\sfailed!$}
     }
 }
 
@@ -55,15 +58,24 @@ proc ::antler::spice::fill {text values} {
 proc ::antler::spice::figures {text names} {
     set found {}
     foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$} $line -> name value]} {
             continue
         }
         if {$name ni $names} {
             continue
         }
+        if {$value eq ""} {
+            error "figure $name has no value"
+        }
         if {![string is double -strict $value]} {
             error "figure $name is garbled: '$value'"
         }
+
+        # tcl reads nan, inf and infinity in any case as doubles, and refuses nan in arithmetic
+        if {[catch {expr {abs($value) < Inf}} finite] || !$finite} {
+            error "figure $name is not finite: '$value'"
+        }
+
         if {[dict exists $found $name] && [dict get $found $name] != $value} {
             error "figure $name is printed twice, as [dict get $found $name] and $value"
         }
@@ -124,19 +136,26 @@ proc ::antler::spice::run {folder deck names} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
+    set reported ""
+    set found [errors $text]
+    if {[llength $found] > 0} {
+        set reported ", ngspice reports '[lindex $found 0]'"
+    }
+
     if {$status != 0} {
         set code [lindex [dict get $options -errorcode] end]
         if {$code == 124} {
             error "ngspice run $folder: ended after $guard_seconds s, see $log"
         }
-        error "ngspice run $folder: exit $code, see $log"
+        error "ngspice run $folder: exit $code$reported, see $log"
     }
-    set found [errors $text]
-    if {[llength $found] > 0} {
-        error "ngspice run $folder: [lindex $found 0] (see $log)"
-    }
+
+    # a figure problem is named first, as ngspice's error may not name the figure
     if {[catch {figures $text $names} result]} {
-        error "ngspice run $folder: $result (see $log)"
+        error "ngspice run $folder: $result$reported (see $log)"
+    }
+    if {[llength $found] > 0} {
+        error "ngspice run $folder: ngspice reports '[lindex $found 0]' (see $log)"
     }
     return $result
 }
