@@ -1,6 +1,6 @@
 # antler-bias
 
-antler-bias sizes a SKY130 bandgap reference and the mirror tree that hands its current to other blocks, draws both in Magic, and proves them on the laid-out, extracted blocks. The sizing tool, `antler`, is a Tcl 8.6 package in `lib/antler/` with the entry `bin/antler`. The design is described in `docs/`, and the specification is `signoff/bandgap.limits.toml`.
+antler-bias sizes a SKY130 bandgap reference and the mirror tree that hands its current to other blocks, draws both in Magic, and proves them on the laid-out, extracted blocks. The sizing tool, `antler`, is a Tcl 8.6 package in `lib/antler/` with the entry `bin/antler`. The design is described in `doc/`, its review table is `doc/design_review.rst`, and the specification is `signoff/bandgap.limits.toml`.
 
 The first block built is the PNP array of the bandgap core, `pnp_array`. The core, the amplifier, the resistor array and the mirror tree follow in later stages, and every item not built yet stands in `signoff/pending`.
 
@@ -9,7 +9,8 @@ The first block built is the PNP array of the bandgap core, `pnp_array`. The cor
 | Command | Does |
 |---|---|
 | `make` | draws the layouts into `build/gds/` and types out the netlists into `build/cells/` |
-| `make test` | builds, runs the unit tests, the delta VEB bench on the extracted array, and `signoff run signoff/bandgap.toml`, and fails when any of them fails |
+| `make test` | builds, runs the unit tests, the net check, the delta VEB bench on the extracted array, and `signoff run signoff/bandgap.toml`, and fails when any of them fails |
+| `make net-check` | checks that every tap of the built PNP array reaches vss in metal and that no pin lies under metal of another net |
 | `make body-tc` | runs the planning deck `char/body_tc.sp` of the second review's first case, outside the tests |
 
 `make test` runs every part even after one has failed. The unit tests end with a line `N passed, N failed`.
@@ -23,11 +24,12 @@ The project's sign-off is `signoff run signoff/bandgap.toml`, a tool the project
 | Tool | Used for | How `.ci/run` gets it |
 |---|---|---|
 | signoff | DRC, LVS, extraction and the specification | must be on the PATH, since no registry has it |
+| Magic | layout and the build's DRC count, with the kit's magicrc | must be on the PATH, since Debian 13 has no magic package |
+| netgen | LVS inside signoff | `netgen` on the PATH, or else Debian package netgen-lvs, which installs `netgen-lvs`. Debian's package named netgen is a mesh generator and is never installed |
+| ngspice | characterisation and benches | the one on the PATH, or else Debian package ngspice |
+| KLayout | the kit's DRC deck inside signoff | Debian package klayout |
+| KLayout's Python module | the net check `layout/net_check.py` and its test layouts | `$PYTHON_EXE` or `python3` where either imports `klayout.db`, or else the PyPI package klayout in a venv under `build/venv` |
 | tclsh 8.6 | the tool and its tests | Debian package tcl8.6 |
 | tcllib | the tool's later steps, not imported yet | Debian package tcllib, from the stage that first imports it |
-| ngspice | characterisation and benches | Debian package ngspice |
-| Magic | layout, with the kit's magicrc | Debian package magic |
-| netgen | LVS inside signoff | Debian package netgen-lvs |
-| KLayout | the kit's DRC deck inside signoff | Debian package klayout |
 
-`.ci/run` installs a missing tool from Debian's packages and fails with a message that names any tool it cannot get. The sky130A kit must be under `$PDK_ROOT`, and only the kit's processes there are used. The run needs nothing from HOME.
+The decks and the figures in `doc/` were run with ngspice 45. Debian 13's package is ngspice 44.2, so a machine without ngspice 45 on the PATH runs an older simulator, and `.ci/run` prints the version it found. The sky130A kit must be under `$PDK_ROOT`, and only the kit's processes there are used. `.ci/run` fails with a message that names any tool it cannot get, and the run needs nothing from HOME.
