@@ -1,42 +1,273 @@
-# Review table
+Design review table
+===================
 
-This table follows the findings of the design review of the architecture, DR1 to DR15, and the cases of the second review of the plan. Each row names the test or run that covers the finding, or the stage and pending row that will, and its state. A finding stays open until the named test or run exists and passes.
+This table holds one row for each finding against the design: the design review of the architecture (DR1 to DR15), its second review (SR1 to SR3), and the review of the built stage 1 (R1 to R9). Each row gives the failing case, the severity, the fix or the reason for none, the test or run that covers the finding, and its state. A finding stays open until the named test or run exists and passes, and an open finding is named on the pending list ``signoff/pending``.
 
-## Design review
+Severity
+--------
 
-| ID | Finding | Covered by | State |
-|---|---|---|---|
-| DR1 | The swapped-inputs fault could not fail the start-up row | The startup bench, with its target from an operating point solved with a nodeset near 1.2 V, and the swapped_inputs fault (stages 6 and 7) | open, pending rows `bandgap:spec:startup*` and `antler:fault-swapped-inputs` |
-| DR2 | Two segments of R2 are too small a skew | The ratio_skew fault, each R2 shorter by at least 5% (stage 7) | open, pending row `antler:fault-ratio-skew` |
-| DR3 | The tc figure was a fraction per degree | The box TC in the sizing code (stage 2) and the tc bench printing ppm/C (stage 5) | open, pending rows `antler:equations` and `bandgap:spec:tc*` |
-| DR4 | The size and netlist steps overwrote their committed copies | `cells/pnp_array.tcl` writes `build/cells/pnp_array.spice`, and the `[[rebuilt]]` entry of `signoff/bandgap.toml` holds the committed `cells/pnp_array.spice` equal to it in every `signoff run`. The sizes follow the same rule in stage 2 | met for the PNP array netlist, open for the sizes under `antler:equations` |
-| DR5 | The compare step had no schematic figures and no branch current | The compare step's own schematic runs with 0 V sources in the branches (stage 7) | open, pending row `antler:predictions` |
-| DR6 | A met row could come back to the pending list | `signoff lock` in every `signoff run` keeps `signoff/pending` a narrowing of the locked list. Rows met on main are named in the closing note of the issue that meets them, for removal from the locked list | in place |
-| DR7 | A pfet_01v8 pass device needs a gate below the amplifier's output floor | The pfet_01v8_lvt pass device and the amplifier bench's output range at ss_cold and ss_hot (stage 4) | open, pending row `antler:error-amplifier` |
-| DR8 | vdd_f was not 1.52 V at every corner, and the mirror tree lowered it | Rf sized for 0.1 V at 125 C with every load (stage 5), and only the tree's first copy on vdd_f (stage 9) | open, pending rows `antler:supply-filter` and `antler:mirror-tree` |
-| DR9 | Two stages were far over three hours | The plan's eleven stages, of which this is stage 1 | in the plan |
-| DR10 | The resistor width was not set by the sigma budget | The width solved from the resistor share of the vref sigma budget (stage 2) | open, pending row `antler:equations` |
-| DR11 | The gain from amplifier offset to vref is about 12, not R2/R1 | The offset gain function of the sizing (stage 2), used for the input pair (stage 4) | open, pending rows `antler:equations` and `antler:offset-budget` |
-| DR12 | The box-TC budget lines did not match the kit | The ratio solved within 0.2% of its target with the fitted curvature (stage 2) | open, pending row `antler:equations` |
-| DR13 | ngspice 45 drops the res_xhigh_po body temperature coefficient | The resistor characterisation and its hand check as ngspice evaluates the kit (stage 2), and second review case 1 below | open, pending rows `antler:resistor-sweeps` and `antler:equations` |
-| DR14 | The PNP's saturation current follows the resistor corner | The PNP characterised at the seven locked corners with their res and cap settings (stage 2) | open, pending row `antler:pnp-sweeps` |
-| DR15 | The supply budget was set at tt | The branch current solved from the supply budget at ff_hot (stage 2) and the supply bench at every corner (stage 6) | open, pending rows `antler:equations` and `bandgap:spec:supply_current*` |
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
 
-## Second review
+   * - Severity
+     - Meaning
+   * - high
+     - A signed-off figure would be wrong, or a faulty block or run would pass.
+   * - medium
+     - A check of the project's own is weaker than it claims, a good run fails, or a budget is set at the wrong place.
+   * - low
+     - A document, a name or the plan is off, and no figure is wrong.
 
-These cases were found by reading the plan. Each was checked with the shortest run that shows it, where a run serves.
+Design review
+-------------
 
-| Case | Finding | Check | Rule | State |
-|---|---|---|---|---|
-| 1 | The resistor body coefficient tilts vref through the branch current ΔVEB / R1, although the ratio cancels it | `make body-tc` runs `char/body_tc.sp` at tt. It holds the core with an ideal amplifier, the kit's PNPs and plain resistors of R1 = 21.8 kohm, without and with the model card's body coefficient at tt (tc1 = -2470 ppm/K, tc2 = 2.7 ppm/K²) | The sizing applies the card's body coefficient, and the ratio keeps box TC under 40 ppm/C both with it and as ngspice evaluates the kit. A project tc run with the coefficient stands beside signoff's tc row, which cannot see it | holds, and is worse than the case says. Not built yet, pending row `antler:equations` |
-| 2 | The adjustable buffer cannot reach 0.8 V as planned | None run. A non-inverting stage fed by vref has a gain of at least 1, and a tap below the feedback point is outside the loop | The buffer takes a fixed division of vref at or below 0.8 V into a second non-inverting stage whose feedback tap the code selects | holds by reasoning. Not built yet, pending row `antler:buffer` |
-| 3 | No bench checks that the bias outputs deliver 2.5 uA | None run. A common mirror-ratio error lowers idd or flows from the 0.9 V source, and cancels in the spread | The supply bench reads all eight output currents and prints a failing idd_ua unless each flows the right way within a stated tolerance of 2.5 uA | holds by reasoning. Not built yet, pending row `antler:mirror-tree` |
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 22 7 22 17 10
 
-The run of case 1 gave the figures below. The VEB1 shift is the change that the coefficient makes at each end of the range, with VEB1 taken relative to its value at 25 C, the card's tnom.
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - DR1
+     - The swapped-inputs fault cannot fail the start-up row.
+     - With the inputs swapped, vref latches near vdd_f within 1.3 us and stays there, so "within 1% of its final value" passes in about 1.5 us.
+     - high
+     - The startup bench takes its target from an operating point solved with a nodeset near 1.2 V, and prints the run length when vref never stays within 1% of it.
+     - The startup bench (stage 6) and the swapped_inputs fault (stage 7).
+     - open, ``bandgap:spec:startup*`` and ``antler:fault-swapped-inputs``
+   * - DR2
+     - Two segments of R2 are too small a skew.
+     - With R1 of 12 segments and R2 of 116, two segments fewer gives 28.9 ppm/C at tt, which passes 40.
+     - medium
+     - ratio_skew shortens each R2 by at least 5%, rounded up to whole segments.
+     - The ratio_skew fault (stage 7).
+     - open, ``antler:fault-ratio-skew``
+   * - DR3
+     - The tc figure was a fraction per degree.
+     - (max − min) / (mean · 165) gives about 1.7e-5 against a limit of 40.
+     - high
+     - tc_ppm = 1e6 · (max − min) / (mean · 165).
+     - The box TC of the sizing code (stage 2) and the tc bench (stage 5).
+     - open, ``antler:equations`` and ``bandgap:spec:tc*``
+   * - DR4
+     - The size and netlist steps overwrote their committed copies.
+     - On a fresh clone ``make`` rewrote the committed files, so a ``[[rebuilt]]`` entry compared a file with itself.
+     - high
+     - Generated files go under ``build/``, later steps read the committed copies, and ``[[rebuilt]]`` holds the two equal.
+     - ``cells/pnp_array.tcl`` writes ``build/cells/pnp_array.spice``, and the ``[[rebuilt]]`` entry of ``signoff/bandgap.toml`` compares it with ``cells/pnp_array.spice`` in every ``signoff run``. The sizes follow in stage 2.
+     - met for the PNP array netlist, open for the sizes under ``antler:equations``
+   * - DR5
+     - The compare step had no schematic figures and no branch current.
+     - ``report.json`` holds only extracted figures, and no bench prints a branch current.
+     - medium
+     - The compare step runs its own schematic simulations with 0 V sources in the branches.
+     - The compare step (stage 7).
+     - open, ``antler:predictions``
+   * - DR6
+     - A met row could come back to the pending list.
+     - A met row is dropped, a later change loses it, the row is put back, and ``signoff lock`` accepts it because the locked list still holds it.
+     - medium
+     - A row is removed from the locked list once main first meets it, and the closing note names it.
+     - ``signoff lock`` in every ``signoff run`` keeps ``signoff/pending`` a narrowing of the locked list.
+     - in place
+   * - DR7
+     - A pfet_01v8 pass device needs a gate below the amplifier's output floor.
+     - At ss_cold the pass VSG is 1.16 V, so its gate sits at 0.38 V, below the 0.43 V that an nfet_01v8_lvt input pair allows.
+     - high
+     - The pass device, its copies and the amplifier load are pfet_01v8_lvt.
+     - The amplifier bench's output range at ss_cold and ss_hot (stage 4).
+     - open, ``antler:error-amplifier``
+   * - DR8
+     - vdd_f was not 1.52 V at every corner, and the mirror tree lowered it.
+     - The Rf drop is PTAT, and a tree copy on vdd carries 12.7 uA instead of 4.9 uA.
+     - high
+     - Rf is sized for at most 0.1 V at 125 C with every load, only the tree's first copy sits on vdd_f, and the outputs are fed from vdd.
+     - The supply filter (stage 5) and the mirror tree (stage 9).
+     - open, ``antler:supply-filter`` and ``antler:mirror-tree``
+   * - DR9
+     - Two stages were far over three hours.
+     - Stage 5 held three or four full sign-off runs of about 30 minutes.
+     - low
+     - Eleven stages, with the assembled core, the remaining benches and the faults apart.
+     - The plan's stage table. Stage 1 took one session.
+     - in the plan
+   * - DR10
+     - The resistor width was not set by the sigma budget.
+     - A 40-sample Monte Carlo gives 31.5 mV of vref sigma at W = 0.35 um.
+     - high
+     - The sizing sets the width from the resistor share of the sigma budget, which gives 2.85 um.
+     - The width solve of the sizing (stage 2).
+     - open, ``antler:equations``
+   * - DR11
+     - The gain from amplifier offset to vref is about 12, not R2/R1.
+     - A 1 mV offset moved vref by 12.07 mV at R2/R1 = 10.
+     - high
+     - The offset budget uses 1 + R2/R1 + (R2/R1)·VT/(I·R2).
+     - The offset gain function (stage 2), used for the input pair (stage 4).
+     - open, ``antler:equations`` and ``antler:offset-budget``
+   * - DR12
+     - The box-TC budget lines did not match the kit.
+     - Curvature alone gives 17 to 18 ppm/C at tt, not 12, and the amplifier's drift had no line.
+     - medium
+     - The budget carries the measured lines, with the ratio within 0.1% of its target after SR1.
+     - The ratio solve with the fitted curvature (stage 2).
+     - open, ``antler:equations``
+   * - DR13
+     - ngspice 45 drops the res_xhigh_po body temperature coefficient.
+     - A segment drew 4.647 uA at -40 C and 4.650 uA at 125 C.
+     - high
+     - The characterisation uses what ngspice evaluates. The fix of the plan is replaced by SR1's.
+     - The resistor characterisation and its hand check (stage 2), and SR1.
+     - open, ``antler:resistor-sweeps`` and ``antler:equations``
+   * - DR14
+     - The PNP's saturation current follows the resistor corner.
+     - The kit's plain process corners use nominal resistance, so they miss the VEB shift of the locked ss and ff corners.
+     - medium
+     - The PNP is characterised at the seven locked corners with their res and cap settings.
+     - The PNP characterisation (stage 2).
+     - open, ``antler:pnp-sweeps``
+   * - DR15
+     - The supply budget was set at tt.
+     - The branch current is about twice its tt value at ff_hot, which gives about 49 uA for the planned block.
+     - high
+     - The supply budget is allocated at ff_hot.
+     - The branch current solve (stage 2) and the supply bench at every corner (stage 6).
+     - open, ``antler:equations`` and ``bandgap:spec:supply_current*``
 
-| R2 / R1 | Box TC without the coefficient | Box TC with it |
-|---|---|---|
-| 9.632, the least box TC without it | 18.4 ppm/C | 63.5 ppm/C |
-| 9.445, where the larger of the two is least | 35.9 ppm/C | 35.8 ppm/C |
+Second review
+-------------
 
-At R2 / R1 = 9.632 the coefficient moves VEB1 by -3.23 mV at -40 C and by +8.76 mV at 125 C. The case estimated -1.9 mV and +5.4 mV with -1500 ppm/K. A hand calculation, VT times the logarithm of the change in branch current that the card's coefficient makes, gives -3.19 mV and +8.53 mV. A ratio near 9.445 meets 40 ppm/C both ways with about 4 ppm/C to spare at tt, which is less than the 10 ppm/C that the budget gives to the corner spread, the ratio quantisation and the amplifier's drift. Stage 2 has to find the margin, for example in the curvature, before the ratio is fixed.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 22 7 22 17 10
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - SR1
+     - The resistor's body coefficient tilts vref through the branch current ΔVEB / R1, although the ratio cancels it.
+     - At R2/R1 = 9.632, tuned as ngspice evaluates the kit, box TC is 18.4 ppm/C without the card's body coefficient and 63.5 ppm/C with it.
+     - high
+     - The ratio is the one whose larger box TC of the two resistor models is least over the seven corners, and the project's tc-body run holds the extracted core to 40 ppm/C with the coefficient.
+     - ``make body-tc`` runs ``char/body_tc.sp`` at tt and gave the figures in the table below it. The sizing (stage 2) and the tc-body run (stage 5) are not built.
+     - holds. Open, ``antler:equations`` and ``antler:tc-body``
+   * - SR2
+     - The adjustable buffer cannot reach 0.8 V as planned.
+     - A non-inverting stage fed by vref has a gain of at least 1, and a tap below its feedback point has a source resistance of 0.227 times the string.
+     - high
+     - A fixed divider takes vref to at most 0.8 V, and a second non-inverting amplifier with a code-selected feedback tap drives the output.
+     - None run. The case holds by reasoning.
+     - open, ``antler:buffer``
+   * - SR3
+     - No bench checks that the bias outputs deliver 2.5 uA.
+     - All four sources at 1.25 uA lower idd, all four sinks at 5 uA draw from the 0.9 V source, and a common error cancels in the spread.
+     - medium
+     - The supply bench reads all eight output currents and prints a failing idd_ua unless each flows the right way within a stated tolerance of 2.5 uA at tt.
+     - None run. The case holds by reasoning.
+     - open, ``antler:mirror-tree``
+
+The run of SR1 gave the figures below. The VEB1 shift is the change that the coefficient makes at each end of the range, with VEB1 taken relative to its value at 25 C, the card's tnom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - R2 / R1
+     - Box TC without the coefficient
+     - Box TC with it
+   * - 9.632, the least box TC without it
+     - 18.4 ppm/C
+     - 63.5 ppm/C
+   * - 9.445, where the larger of the two is least
+     - 35.9 ppm/C
+     - 35.8 ppm/C
+
+At R2 / R1 = 9.632 the coefficient moves VEB1 by -3.23 mV at -40 C and by +8.76 mV at 125 C. A hand calculation, VT times the logarithm of the change in branch current that the card's coefficient makes, gives -3.19 mV and +8.53 mV. A ratio near 9.445 meets 40 ppm/C both ways with about 4 ppm/C to spare at tt, which is less than the budget gives to the corner spread, the ratio quantisation and the amplifier's drift. Stage 2 has to find that margin before the ratio is fixed.
+
+Stage 1 review
+--------------
+
+The skeleton and the PNP array were run on a clean clone with an empty HOME and read back from the built GDS. Each row was shown by a run or by a read of the GDS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 22 7 22 17 10
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - R1
+     - The bases, collectors and dummy emitters of the PNP array reached vss only through the substrate.
+     - Merged metal1 of ``build/gds/pnp_array.gds`` had two vss pieces, the frame over the units and the guard ring, 1.13 um apart, with the vss label on the ring. The net check on that layout reports 26 of the 27 taps as not joined to vss in metal.
+     - high
+     - Metal1 fills the gap between the frame and the ring along the whole of all four sides. ``doc/layout.md`` says so.
+     - ``tests/net_check.test`` (built-array, unjoined, joined), ``make net-check`` in ``make test``, and the planted fault pnp_frame_unjoined.
+     - fixed
+   * - R2
+     - The vss pin lay under the e1 column.
+     - The vss pin, 15.23 to 17.23 um by -1.6 to -1.0 um, sat under the bottom end of the e1 metal3 column, so a via stack dropped on it would short vss to e1.
+     - medium
+     - The vss pin is on the middle of the left side of the guard ring, which no emitter column crosses.
+     - ``tests/net_check.test`` (built-array, pin-covered, pin-own-cover), ``make net-check``, and the planted fault pnp_vss_pin_under_e1.
+     - fixed
+   * - R3
+     - The build's DRC count was looser than signoff's.
+     - The layout script counted in Magic's default fast style, which has no met1.3a rule, and printed 0 errors for a layout in which signoff found two met1.3a errors.
+     - medium
+     - ``antler::magic::drc_errors`` counts in the full style, and the build prints its count as in the full rules.
+     - ``tests/magic.test`` (drc-full-style, on two fingers 0.2 um apart on a 4 um plate, 0 errors in the fast style and 2 in the full, and drc-build-log).
+     - fixed
+   * - R4
+     - nan and inf passed as figures.
+     - ``string is double -strict`` accepts nan, -nan, inf and -inf, so a deck printing ``vout = -nan`` returned a figure and ``bin/antler sim`` exited 0.
+     - high
+     - A non-finite figure fails with the figure's name.
+     - ``tests/spice.test`` (figures-nan, figures-minus-nan, figures-inf, figures-minus-inf, figures-other-spellings, and run-not-finite on a real ngspice -inf) and ``tests/cli.test`` (sim-not-finite).
+     - fixed
+   * - R5
+     - The runner's error patterns gave false alarms.
+     - Word patterns were applied to every log line, so a deck titled "amplifier offset error bench" failed, and ``Warning: Dynamic gmin stepping failed`` would fail a run that then converged.
+     - medium
+     - The patterns match ngspice's own error messages where ngspice prints them, and a figure line without a value is named.
+     - ``tests/spice.test`` (run-alarm-words, run-gmin-stepping, run-no-value, run-no-convergence, run-failed-measure, run-ignored-line, errors-ngspice on 20 lines copied from ngspice 45 logs, and errors-warnings). The source stepping warning is tested on copied log text only, since no deck was found that prints it and then converges to a real solution.
+     - fixed
+   * - R6
+     - ``cli-usage`` asserted almost nothing.
+     - The test checked only that the call failed, and still passed with ``bin/antler`` unable to load its package.
+     - low
+     - The test helper returns the real exit code, and the usage tests check exit code 2 and the usage text.
+     - ``tests/cli.test`` (cli-usage, cli-unknown, cli-dveb-arguments and cli-sim-arguments). All of them fail on a copy whose ``bin/antler`` cannot load its package, where the old cli-usage passed.
+     - fixed
+   * - R7
+     - ``.ci/run`` could not install two of the tools it named.
+     - Debian 13 has no magic package, and its netgen-lvs package installs ``netgen-lvs``, not ``netgen``.
+     - medium
+     - Magic must be on the PATH, like signoff, with a message that says so. Either netgen binary is accepted. The README says how each tool is got and that the decks were run with ngspice 45.
+     - CI_RUNS_R7
+     - fixed
+   * - R8
+     - The review table was not where the specification names it.
+     - The table was ``docs/review.md``, with no severity and no fix column.
+     - low
+     - ``docs/`` moved to ``doc/``, and this table is ``doc/design_review.rst`` with the columns the specification asks for.
+     - This file. No test reads it.
+     - fixed
+   * - R9
+     - Two open items were not on the pending list.
+     - The locked list holds ``antler:bandgap-layout`` and ``antler:tc-body``, and ``signoff/pending`` held neither, although neither is built.
+     - medium
+     - Both rows are on ``signoff/pending``.
+     - ``signoff lock`` in every ``signoff run`` accepts the list as a narrowing of the locked one. It does not check that an unbuilt item is listed.
+     - fixed
