@@ -254,9 +254,9 @@ The skeleton and the PNP array were run on a clean clone with an empty HOME and 
      - ``.ci/run`` could not install two of the tools it named.
      - Debian 13 has no magic package, and its netgen-lvs package installs ``netgen-lvs``, not ``netgen``.
      - medium
-     - Magic must be on the PATH, like signoff, with a message that says so. Either netgen binary is accepted. The README says how each tool is got and that the decks were run with ngspice 45.
-     - CI_RUNS_R7
-     - fixed
+     - Magic must be on the PATH, like signoff, with a message that says so. Either netgen binary is accepted, and ``.ci/run`` puts the folder of Debian's own ``netgen`` on the PATH when only ``netgen-lvs`` is there. The README says how each tool is got and that the decks were run with ngspice 45.
+     - ``.ci/run`` on a clean clone with an empty HOME passes. Run by hand with magic off the PATH, it stops at once with "magic must be on the PATH". Run with Debian's netgen-lvs package as the only netgen, it passes its install step, but signoff's lvs and pex report "netgen gave no verdict" with that netgen 1.5.133, as the README says. No test runs these cases in CI.
+     - fixed where netgen 1.5.321 is on the PATH. Sign-off with Debian's netgen alone still fails in signoff's lvs
    * - R8
      - The review table was not where the specification names it.
      - The table was ``docs/review.md``, with no severity and no fix column.

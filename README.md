@@ -25,11 +25,11 @@ The project's sign-off is `signoff run signoff/bandgap.toml`, a tool the project
 |---|---|---|
 | signoff | DRC, LVS, extraction and the specification | must be on the PATH, since no registry has it |
 | Magic | layout and the build's DRC count, with the kit's magicrc | must be on the PATH, since Debian 13 has no magic package |
-| netgen | LVS inside signoff | `netgen` on the PATH, or else Debian package netgen-lvs, which installs `netgen-lvs`. Debian's package named netgen is a mesh generator and is never installed |
+| netgen | LVS inside signoff | `netgen` on the PATH, or else Debian package netgen-lvs, whose own `netgen` folder `.ci/run` puts on the PATH. Debian's package named netgen is a mesh generator and is never installed |
 | ngspice | characterisation and benches | the one on the PATH, or else Debian package ngspice |
 | KLayout | the kit's DRC deck inside signoff | Debian package klayout |
 | KLayout's Python module | the net check `layout/net_check.py` and its test layouts | `$PYTHON_EXE` or `python3` where either imports `klayout.db`, or else the PyPI package klayout in a venv under `build/venv` |
 | tclsh 8.6 | the tool and its tests | Debian package tcl8.6 |
 | tcllib | the tool's later steps, not imported yet | Debian package tcllib, from the stage that first imports it |
 
-The decks and the figures in `doc/` were run with ngspice 45. Debian 13's package is ngspice 44.2, so a machine without ngspice 45 on the PATH runs an older simulator, and `.ci/run` prints the version it found. The sky130A kit must be under `$PDK_ROOT`, and only the kit's processes there are used. `.ci/run` fails with a message that names any tool it cannot get, and the run needs nothing from HOME.
+Debian 13's netgen-lvs is netgen 1.5.133. In a run of `.ci/run` with it alone on the PATH, signoff's lvs and pex stopped with "netgen gave no verdict", so sign-off needs a newer netgen on the PATH, such as the 1.5.321 it was run with here. The decks and the figures in `doc/` were run with ngspice 45. Debian 13's package is ngspice 44.2, so a machine without ngspice 45 on the PATH runs an older simulator, and `.ci/run` prints the version it found. The sky130A kit must be under `$PDK_ROOT`, and only the kit's processes there are used. `.ci/run` fails with a message that names any tool it cannot get, and the run needs nothing from HOME.
