@@ -220,7 +220,7 @@ The skeleton and the PNP array were run on a clean clone with an empty HOME and 
      - The vss pin, 15.23 to 17.23 um by -1.6 to -1.0 um, sat under the bottom end of the e1 metal3 column, so a via stack dropped on it would short vss to e1.
      - medium
      - The vss pin is on the middle of the left side of the guard ring, which no emitter column crosses.
-     - ``tests/net_check.test`` (built-array, pin-covered, pin-own-cover), ``make net-check``, and the planted fault pnp_vss_pin_under_e1.
+     - ``tests/net_check.test`` (built-array, pin-covered, pin-one-step-over, pin-beside, pin-own-cover), ``make net-check``, and the planted fault pnp_vss_pin_under_e1.
      - fixed
    * - R3
      - The build's DRC count was looser than signoff's.
@@ -255,7 +255,7 @@ The skeleton and the PNP array were run on a clean clone with an empty HOME and 
      - Debian 13 has no magic package, and its netgen-lvs package installs ``netgen-lvs``, not ``netgen``.
      - medium
      - Magic must be on the PATH, like signoff, with a message that says so. Either netgen binary is accepted, and ``.ci/run`` puts the folder of Debian's own ``netgen`` on the PATH when only ``netgen-lvs`` is there. The README says how each tool is got and that the decks were run with ngspice 45.
-     - ``.ci/run`` on a clean clone with an empty HOME passes. Run by hand with magic off the PATH, it stops at once with "magic must be on the PATH". Run with Debian's netgen-lvs package as the only netgen, it passes its install step, but signoff's lvs and pex report "netgen gave no verdict" with that netgen 1.5.133, as the README says. No test runs these cases in CI.
+     - ``.ci/run`` on a clean clone with an empty HOME passes. A run of it with magic off the PATH stopped at once with "magic must be on the PATH". A run with Debian's netgen-lvs package as the only netgen passed its install step, but signoff's lvs and pex report "netgen gave no verdict" with that netgen 1.5.133, as the README says. A run with a python3 that lacks KLayout's module made the venv and passed. No test runs these three cases in CI.
      - fixed where netgen 1.5.321 is on the PATH. Sign-off with Debian's netgen alone still fails in signoff's lvs
    * - R8
      - The review table was not where the specification names it.

@@ -25,7 +25,7 @@ proc net_check {args} {
 # small layouts drawn at test time
 file delete -force $work
 exec $python [file join $cases draw_net_cases.py] $work \
-    joined unjoined covered own_cover twice no_pin no_tap 2>@1
+    joined unjoined covered beside one_step_over own_cover twice no_pin no_tap 2>@1
 
 proc drawn {name} {
     global work
@@ -48,6 +48,15 @@ tiny net check: 2 taps, 1 pins, 1 faults: fail}}
 test pin-covered {a pin under metal3 of another net fails} -body {
     net_check [drawn covered] tiny vss
 } -result {1 {tiny net check: port vss pin at (0.000, 9.000) to (2.000, 11.000) um lies under met3 of another net at (0.500, 9.000) to (1.500, 11.000) um
+tiny net check: 2 taps, 2 pins, 1 faults: fail}}
+
+test pin-beside {metal3 of another net that only meets the pin's edge passes} -body {
+    net_check [drawn beside] tiny vss
+} -result {0 {tiny net check: 2 taps, 2 pins, 0 faults: pass}}
+
+test pin-one-step-over {metal3 of another net one 5 nm step over the pin fails} -body {
+    net_check [drawn one_step_over] tiny vss
+} -result {1 {tiny net check: port vss pin at (0.000, 9.000) to (2.000, 11.000) um lies under met3 of another net at (1.995, 9.000) to (2.000, 11.000) um
 tiny net check: 2 taps, 2 pins, 1 faults: fail}}
 
 test pin-own-cover {a pin under metal of its own net passes} -body {

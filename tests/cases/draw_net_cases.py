@@ -52,12 +52,16 @@ def draw(case):
         tie(layout, cell, box(8, 8, 12, 12), box(9, 9, 9.17, 9.17))
     else:
         paint(layout, cell, MET1, box(0, 8, 2, 12))
-    if case in ("joined", "covered", "own_cover", "no_pin"):
+    if case in ("joined", "covered", "own_cover", "no_pin", "beside", "one_step_over"):
         paint(layout, cell, MET1, box(11, 9.5, 19, 10.5))
     label(layout, cell, MET1, "vss", 0, 9, 2, 11, pin=(case != "no_pin"))
     if case == "covered":
         paint(layout, cell, MET3, box(0.5, 0, 1.5, 20))
         label(layout, cell, MET3, "e1", 0.5, 19, 1.5, 20)
+    if case in ("beside", "one_step_over"):
+        edge = 2.0 if case == "beside" else 1.995
+        paint(layout, cell, MET3, box(edge, 0, edge + 1, 20))
+        label(layout, cell, MET3, "e1", edge, 19, edge + 1, 20)
     if case == "own_cover":
         paint(layout, cell, VIA, box(0.5, 12, 0.7, 12.2))
         paint(layout, cell, MET2, box(0, 8, 2, 16))
