@@ -94,7 +94,7 @@ Design review
      - Stage 5 held three or four full sign-off runs of about 30 minutes.
      - low
      - Eleven stages, with the assembled core, the remaining benches and the faults apart.
-     - The plan's stage table. Stage 1 took one session.
+     - The plan's stage table.
      - in the plan
    * - DR10
      - The resistor width was not set by the sigma budget.
@@ -195,7 +195,7 @@ At R2 / R1 = 9.632 the coefficient moves VEB1 by -3.23 mV at -40 C and by +8.76 
 Stage 1 review
 --------------
 
-The skeleton and the PNP array were run on a clean clone with an empty HOME and read back from the built GDS. Each row was shown by a run or by a read of the GDS.
+The skeleton and the PNP array were run on a clean clone with an empty HOME and read back from the built GDS, and each failing case below is given as that review reported it. Of these, R1 and R2 were shown again here by the net check on the old layout, R4 and R5 by the new runner tests, 15 of which fail against the old runner, and R6 by the old and new CLI tests on a copy of ``bin/antler`` that cannot load its package.
 
 .. list-table::
    :header-rows: 1

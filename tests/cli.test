@@ -3,21 +3,13 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set antler [file join $root bin antler]
 set cases [file join $root tests cases]
+source [file join $root tests common.tcl]
 
 set usage "usage: antler dveb NETLIST\n       antler sim DECK FIGURE..."
 
-# exit code and output of one run; a child that did not exit is an error
 proc antler {args} {
     global antler
-    if {![catch {exec [info nameofexecutable] $antler {*}$args 2>@1} output options]} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error "antler $args did not exit: $code $output"
-    }
-    regsub {\n?child process exited abnormally$} $output {} output
-    return [list [lindex $code 2] $output]
+    run_command [info nameofexecutable] $antler {*}$args
 }
 
 # usage

@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root layout net_check.py]
 set cases [file join $root tests cases]
 set work [file join $root build test net_check]
+source [file join $root tests common.tcl]
 
 if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
     set python $env(PYTHON_EXE)
@@ -13,13 +14,7 @@ if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
 
 proc net_check {args} {
     global python script
-    set status [catch {exec $python $script {*}$args 2>@1} output options]
-    set code 0
-    if {$status} {
-        set code [lindex [dict get $options -errorcode] end]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    return [list $code $output]
+    run_command $python $script {*}$args
 }
 
 # small layouts drawn at test time
