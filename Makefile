@@ -4,10 +4,31 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 PYTHON = $(or $(PYTHON_EXE),python3)
 
 LIB = $(wildcard lib/antler/*.tcl)
+DESIGN = design/bandgap.tcl design/pnp_array.tcl
 
-.PHONY: all layout netlist test unit net-check dveb signoff body-tc clean
+CORNERS := $(shell bin/antler corners)
+CHAR = $(foreach corner,$(CORNERS),build/char/$(corner)/res.tcl)
+JOBS := $(shell nproc)
 
-all: layout netlist
+.PHONY: all characterise size predictions layout netlist test unit net-check dveb signoff body-tc clean
+
+all: characterise size layout netlist
+
+# one corner a job, as many jobs as cores
+characterise:
+	@test -n "$(CORNERS)" || { echo "no corners: 'bin/antler corners' failed"; exit 1; }
+	@$(MAKE) --no-print-directory -j$(JOBS) $(CHAR)
+
+build/char/%/res.tcl: char/pnp.sp char/res.sp $(DESIGN) signoff/bandgap.limits.toml $(LIB)
+	bin/antler characterise $*
+
+size: build/design/bandgap.sizes.tcl
+
+build/design/bandgap.sizes.tcl: $(CHAR) $(DESIGN) signoff/bandgap.limits.toml $(LIB)
+	bin/antler size
+
+predictions: characterise
+	bin/antler predictions
 
 layout: build/gds/pnp_array.gds
 
@@ -41,6 +62,7 @@ signoff: all
 test: all
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory predictions || status=1; \
 	$(MAKE) --no-print-directory net-check || status=1; \
 	$(MAKE) --no-print-directory dveb || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds one row for each finding against the design: the design review of the architecture (DR1 to DR15), its second review (SR1 to SR3), and the review of the built stage 1 (R1 to R9). Each row gives the failing case, the severity, the fix or the reason for none, the test or run that covers the finding, and its state. A finding stays open until the named test or run exists and passes, and an open finding is named on the pending list ``signoff/pending``.
+This table holds one row for each finding against the design: the design review of the architecture (DR1 to DR15), its second review (SR1 to SR3), the review of the built stage 1 (R1 to R9), and the findings of stage 2 (C1 to C3). Each row gives the failing case, the severity, the fix or the reason for none, the test or run that covers the finding, and its state. A finding stays open until the named test or run exists and passes, and an open finding is named on the pending list ``signoff/pending``.
 
 Severity
 --------
@@ -52,15 +52,15 @@ Design review
      - (max − min) / (mean · 165) gives about 1.7e-5 against a limit of 40.
      - high
      - tc_ppm = 1e6 · (max − min) / (mean · 165).
-     - The box TC of the sizing code (stage 2) and the tc bench (stage 5).
-     - open, ``antler:equations`` and ``bandgap:spec:tc*``
+     - ``::antler::bandgap::box_tc``, tested by ``box-tc-hand`` and ``box-tc-orders`` in ``tests/bandgap.test`` against a hand value and with the largest and least value in both orders, and by ``verdict-over`` at 40.001 ppm/C. ``make predictions`` compares its figure with ngspice at five corners. The tc bench follows in stage 5.
+     - met in the sizing, open for the bench under ``bandgap:spec:tc*``
    * - DR4
      - The size and netlist steps overwrote their committed copies.
      - On a fresh clone ``make`` rewrote the committed files, so a ``[[rebuilt]]`` entry compared a file with itself.
      - high
      - Generated files go under ``build/``, later steps read the committed copies, and ``[[rebuilt]]`` holds the two equal.
-     - ``cells/pnp_array.tcl`` writes ``build/cells/pnp_array.spice``, and the ``[[rebuilt]]`` entry of ``signoff/bandgap.toml`` compares it with ``cells/pnp_array.spice`` in every ``signoff run``. The sizes follow in stage 2.
-     - met for the PNP array netlist, open for the sizes under ``antler:equations``
+     - ``cells/pnp_array.tcl`` writes ``build/cells/pnp_array.spice`` and ``antler size`` writes ``build/design/bandgap.sizes.tcl``. Two ``[[rebuilt]]`` entries of ``signoff/bandgap.toml`` compare them with ``cells/pnp_array.spice`` and ``design/bandgap.sizes.tcl`` in every ``signoff run``, and ``make predictions`` reads the committed sizes.
+     - met
    * - DR5
      - The compare step had no schematic figures and no branch current.
      - ``report.json`` holds only extracted figures, and no bench prints a branch current.
@@ -101,43 +101,43 @@ Design review
      - A 40-sample Monte Carlo gives 31.5 mV of vref sigma at W = 0.35 um.
      - high
      - The sizing sets the width from the resistor share of the sigma budget, which gives 2.85 um.
-     - The width solve of the sizing (stage 2).
-     - open, ``antler:equations``
+     - ``antler size`` tries each width from the narrowest and took 2.85 um, with 3.04 mV against 6.22 mV at 1.41 um. ``make predictions`` compares the share with 40 copies of the core at tt_mm, which gave 2.69 mV.
+     - met
    * - DR11
      - The gain from amplifier offset to vref is about 12, not R2/R1.
      - A 1 mV offset moved vref by 12.07 mV at R2/R1 = 10.
      - high
-     - The offset budget uses 1 + R2/R1 + (R2/R1)·VT/(I·R2).
-     - The offset gain function (stage 2), used for the input pair (stage 4).
-     - open, ``antler:equations`` and ``antler:offset-budget``
+     - The offset budget uses the gain from offset to vref. The form 1 + R2/R1 + (R2/R1)·VT/(I·R2) is itself about 5% low, and C2 replaces it.
+     - ``::antler::bandgap::offset_gain``, tested by ``offset-gain-hand`` and ``vref-offset-gain`` in ``tests/bandgap.test``, and the ±1 mV runs of ``make predictions``, which gave 11.490 against 11.455. The input pair follows in stage 4.
+     - met in the sizing, open for the input pair under ``antler:offset-budget``
    * - DR12
      - The box-TC budget lines did not match the kit.
      - Curvature alone gives 17 to 18 ppm/C at tt, not 12, and the amplifier's drift had no line.
      - medium
      - The budget carries the measured lines, with the ratio within 0.1% of its target after SR1.
-     - The ratio solve with the fitted curvature (stage 2).
-     - open, ``antler:equations``
+     - ``antler size`` solves the ratio with the fitted curvature and draws it within 0.1%, 9.4311 against 9.4310. ``size-r2-tolerance-inside`` and ``size-r2-tolerance-past`` in ``tests/bandgap.test`` hold the trim segment to the tolerance. C3 records that the worst corner is over the budget's 36 ppm/C line.
+     - met for the ratio, see C3
    * - DR13
      - ngspice 45 drops the res_xhigh_po body temperature coefficient.
      - A segment drew 4.647 uA at -40 C and 4.650 uA at 125 C.
      - high
      - The characterisation uses what ngspice evaluates. The fix of the plan is replaced by SR1's.
-     - The resistor characterisation and its hand check (stage 2), and SR1.
-     - open, ``antler:resistor-sweeps`` and ``antler:equations``
+     - ``char/res.sp`` at every corner. Its fitted body shows no temperature coefficient, under 2e-10 per K. ``make predictions`` compares the sheet and heads with the card by hand, and the ``res-fit`` tests of ``tests/char.test`` cover the fit. SR1 covers the silicon side.
+     - met
    * - DR14
      - The PNP's saturation current follows the resistor corner.
      - The kit's plain process corners use nominal resistance, so they miss the VEB shift of the locked ss and ff corners.
      - medium
      - The PNP is characterised at the seven locked corners with their res and cap settings.
-     - The PNP characterisation (stage 2).
-     - open, ``antler:pnp-sweeps``
+     - ``char/pnp.sp`` runs at all seven corners with their passive files swapped in, which ``models-ss-high`` and ``models-ff-low`` in ``tests/limits.test`` check. The planted fault ``corner_passives_nominal`` keeps the nominal files, and signoff's fault run finds the rebuilt sizes changed. IS at 27 C is 5.14e-18 A at ss and 7.11e-18 A at ff against 5.97e-18 A at tt.
+     - met
    * - DR15
      - The supply budget was set at tt.
      - The branch current is about twice its tt value at ff_hot, which gives about 49 uA for the planned block.
      - high
      - The supply budget is allocated at ff_hot.
-     - The branch current solve (stage 2) and the supply bench at every corner (stage 6).
-     - open, ``antler:equations`` and ``bandgap:spec:supply_current*``
+     - ``antler size`` sets R1 so that both branches carry at most 10 uA at ff_hot in either resistor model, and gave 9.997 uA. ``size-r1-body`` in ``tests/bandgap.test`` checks that the body coefficient's lower resistance sets the length. The supply bench at every corner follows in stage 6.
+     - met in the sizing, open for the bench under ``bandgap:spec:supply_current*``
 
 Second review
 -------------
@@ -158,8 +158,8 @@ Second review
      - At R2/R1 = 9.632, tuned as ngspice evaluates the kit, box TC is 18.4 ppm/C without the card's body coefficient and 63.5 ppm/C with it.
      - high
      - The ratio is the one whose larger box TC of the two resistor models is least over the seven corners, and the project's tc-body run holds the extracted core to 40 ppm/C with the coefficient.
-     - ``make body-tc`` runs ``char/body_tc.sp`` at tt and gave the figures in the table below it. The sizing (stage 2) and the tc-body run (stage 5) are not built.
-     - holds. Open, ``antler:equations`` and ``antler:tc-body``
+     - ``make body-tc`` runs ``char/body_tc.sp`` at tt and gave the figures in the table below it. ``antler size`` takes the ratio of least worst box TC over both models and seven corners, 9.4310, with 37.53 ppm/C at the worst corner. The tc-body run on the extracted core (stage 5) is not built.
+     - met in the sizing, open for the extracted core under ``antler:tc-body``
    * - SR2
      - The adjustable buffer cannot reach 0.8 V as planned.
      - A non-inverting stage fed by vref has a gain of at least 1, and a tap below its feedback point has a source resistance of 0.227 times the string.
@@ -190,7 +190,7 @@ The run of SR1 gave the figures below. The VEB1 shift is the change that the coe
      - 35.9 ppm/C
      - 35.8 ppm/C
 
-At R2 / R1 = 9.632 the coefficient moves VEB1 by -3.23 mV at -40 C and by +8.76 mV at 125 C. A hand calculation, VT times the logarithm of the change in branch current that the card's coefficient makes, gives -3.19 mV and +8.53 mV. A ratio near 9.445 meets 40 ppm/C both ways with about 4 ppm/C to spare at tt, which is less than the budget gives to the corner spread, the ratio quantisation and the amplifier's drift. Stage 2 has to find that margin before the ratio is fixed.
+At R2 / R1 = 9.632 the coefficient moves VEB1 by -3.23 mV at -40 C and by +8.76 mV at 125 C. A hand calculation, VT times the logarithm of the change in branch current that the card's coefficient makes, gives -3.19 mV and +8.53 mV. A ratio near 9.445 meets 40 ppm/C both ways with about 4 ppm/C to spare at tt, which is less than the budget gives to the corner spread, the ratio quantisation and the amplifier's drift. Stage 2 found 2.47 ppm/C of margin at the worst corner, which C3 records.
 
 Stage 1 review
 --------------
@@ -271,3 +271,41 @@ The skeleton and the PNP array were run on a clean clone with an empty HOME and 
      - Both rows are on ``signoff/pending``.
      - ``signoff lock`` in every ``signoff run`` accepts the list as a narrowing of the locked one. It does not check that an unbuilt item is listed.
      - fixed
+
+Stage 2 findings
+----------------
+
+These were found while the characterisation and the sizing were built, by the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 22 7 22 17 10
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - C1
+     - The runner's fixed seed did not fix the netlist's mismatch draws.
+     - Three runs of the same 40-copy mismatch deck gave 1.21493, 1.21967 and 1.21645 V for the first copy. ``set rndseed`` in ``.spiceinit`` seeds only the control language, and the netlist's gauss and agauss take their seed from the clock.
+     - medium
+     - The runner writes ``.option seed=1`` after each deck's title line.
+     - ``run-seed`` in ``tests/spice.test`` runs a deck with an agauss draw twice and compares the values.
+     - fixed
+   * - C2
+     - The plan's gain from amplifier offset to vref is about 5% low.
+     - At the sized core, 1 + R2/R1 + (R2/R1)·VT/(I·R2) gives 10.906, and ngspice with an ideal amplifier and ±1 mV of offset gives 11.490. An input pair sized with the plan's form would take 5% more of the sigma budget than planned.
+     - medium
+     - The linearised solution of the core, (1 + R2/R1 + VT/ΔVEB)·(1 + VT/(I·R2)), which gives 11.455.
+     - ``make predictions`` and the offset gain tests of ``tests/bandgap.test``.
+     - fixed
+   * - C3
+     - The worst corner is over the box-TC budget's line for the two resistor models.
+     - The budget gives the minimax of the two models 36 ppm/C at the worst corner. The sizing predicts 37.53 ppm/C at sf with the body coefficient, and ngspice with an ideal amplifier gives 38.40 ppm/C at ss_cold. That leaves about 1.6 ppm/C for the amplifier's drift and extraction, against 2 ppm/C in the budget.
+     - medium
+     - None in the sizing, since no ratio lowers the worst corner further. The 1.6 ppm/C that is left is about 0.32 mV at vref over the range, or 28 uV at the amplifier's input with a gain of 11.5, so the amplifier stage has to hold its drift's spread under 28 uV rather than 35 uV.
+     - ``make predictions`` prints both figures at every run.
+     - open, ``bandgap:spec:tc*`` and ``antler:error-amplifier``

@@ -5,7 +5,7 @@ set antler [file join $root bin antler]
 set cases [file join $root tests cases]
 source [file join $root tests common.tcl]
 
-set usage "usage: antler dveb NETLIST\n       antler sim DECK FIGURE..."
+set usage "usage: antler corners\n       antler characterise CORNER\n       antler size\n       antler predictions\n       antler dveb NETLIST\n       antler sim DECK FIGURE..."
 
 proc antler {args} {
     global antler
@@ -18,8 +18,27 @@ test cli-usage {no command prints the usage and exits 2} -body {
 } -result [list 2 $usage]
 
 test cli-unknown {an unknown command prints the usage and exits 2} -body {
-    antler size [file join $cases divider.sp]
+    antler solve [file join $cases divider.sp]
 } -result [list 2 $usage]
+
+test cli-step-arguments {each step with a wrong count of arguments prints the usage and exits 2} -body {
+    list [antler corners tt] [antler characterise] [antler characterise tt ss_cold] [antler size tt] [antler predictions tt]
+} -result [lrepeat 5 [list 2 $usage]]
+
+# steps
+test cli-corners {corners lists the locked corners in file order} -body {
+    antler corners
+} -result {0 {tt
+ss_cold
+ss_hot
+ff_cold
+ff_hot
+sf
+fs}}
+
+test cli-characterise-unknown {characterise of a corner the limits file lacks exits 1} -body {
+    antler characterise nocorner
+} -result {1 {antler characterise: corner 'nocorner' is not in the limits file}}
 
 test cli-dveb-arguments {dveb without a netlist or with two prints the usage and exits 2} -body {
     list [antler dveb] [antler dveb [file join $cases pnp_array_1to7.spice] [file join $cases divider.sp]]

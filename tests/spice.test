@@ -46,6 +46,20 @@ test run-gmin-stepping {a run that fails gmin stepping and converges by source s
 } -result {1 1 1 1}
 
 # runs that must fail
+# a run of the same deck twice, each with a gauss draw in its netlist
+test run-seed {a netlist's mismatch draw repeats from run to run} -body {
+    set first [dict get [antler::spice::run [file join $runs seed_1] [deck runner_seed] {value}] value]
+    set second [dict get [antler::spice::run [file join $runs seed_2] [deck runner_seed] {value}] value]
+    set channel [open [file join $runs seed_1 deck.sp] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    list [expr {$first == $second}] [lindex $lines 1]
+} -result {1 {.option seed=1}}
+
+test run-title-only {a deck of a title line alone fails} -body {
+    antler::spice::run [file join $runs title_only] "title alone" {value}
+} -returnCodes error -match glob -result {*the deck has no line after its title}
+
 test run-silent {a run that prints no figure fails} -body {
     antler::spice::run [file join $runs silent] [deck silent] {vout}
 } -returnCodes error -match glob -result {*figure vout is missing from the ngspice output*}

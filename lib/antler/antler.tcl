@@ -7,5 +7,11 @@ namespace eval ::antler {
 
 source [file join $::antler::library spice.tcl]
 source [file join $::antler::library pnp.tcl]
+source [file join $::antler::library limits.tcl]
+source [file join $::antler::library design.tcl]
+source [file join $::antler::library char.tcl]
+source [file join $::antler::library bandgap.tcl]
+source [file join $::antler::library sizing.tcl]
+source [file join $::antler::library checks.tcl]
 
 package provide antler 0.1

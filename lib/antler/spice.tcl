@@ -41,6 +41,57 @@ proc ::antler::spice::models {kit} {
     return $path
 }
 
+# model cards of one process section with its passive corner, as text for a deck.
+# the kit pairs its res and cap corners only with typical transistors, so the section's
+# nominal passive files are swapped for the corner's own.
+proc ::antler::spice::corner_models {kit process res cap} {
+    set library [models $kit]
+    set folder [file dirname $library]
+    set channel [open $library r]
+    set text [read $channel]
+    close $channel
+
+    if {![regexp {^\w+$} $process] || ![regexp -lineanchor -- "^\\.lib $process\\s*$" $text]} {
+        error "kit '$kit' has no process section '$process'"
+    }
+    regexp -lineanchor -- "^\\.lib $process\\s*\n(.*?)^\\.endl $process\\s*$" $text -> body
+    if {![info exists body]} {
+        error "kit '$kit': section '$process' has no end"
+    }
+    if {$res ni {nom low high} || $cap ni {nom low high} || ($res eq "nom") != ($cap eq "nom")} {
+        error "passive corner res '$res' cap '$cap' is not nom, low or high for both"
+    }
+    set swaps {}
+    if {$res ne "nom"} {
+        set swaps [list parameters_res_nom parameters_res_$res parameters_cap_nom parameters_cap_$cap \
+            res_typical__cap_typical res_${res}__cap_$cap]
+    }
+
+    set lines {}
+    set swapped 0
+    foreach line [split $body \n] {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?\s*$} $line -> path]} {
+            set changed [string map $swaps $path]
+            if {$changed ne $path} {
+                incr swapped
+            }
+            set path [file join $folder $changed]
+            if {![file readable $path]} {
+                error "kit '$kit': section '$process' includes $path, which cannot be read"
+            }
+            lappend lines ".include $path"
+        } elseif {[regexp {^\.lib\s} $line]} {
+            error "kit '$kit': section '$process' calls another section, which is not read here"
+        } elseif {[regexp {^\.} $line]} {
+            lappend lines $line
+        }
+    }
+    if {$res ne "nom" && $swapped == 0} {
+        error "kit '$kit': section '$process' names no nominal passive file to swap"
+    }
+    return [join $lines \n]
+}
+
 # replace @name@ fields; a field left over is an error
 proc ::antler::spice::fill {text values} {
     set map {}
@@ -114,6 +165,13 @@ proc ::antler::spice::run {folder deck names} {
     }
     file delete -force $folder
     file mkdir $folder
+    # rndseed below seeds only the control language. the netlist's gauss and agauss draw from
+    # the seed option, which is taken from the clock when no deck line sets it
+    set newline [string first \n $deck]
+    if {$newline < 0} {
+        error "ngspice run $folder: the deck has no line after its title"
+    }
+    set deck "[string range $deck 0 $newline].option seed=$seed\n[string range $deck [expr {$newline + 1}] end]"
     set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel $deck
     close $channel

@@ -1,0 +1,235 @@
+namespace eval ::antler::checks {}
+
+# a resistor of segments in series from one node to another, typed out
+proc ::antler::checks::chain {name from to width segments device} {
+    set lengths {}
+    foreach {count length} $segments {
+        for {set i 0} {$i < $count} {incr i} {
+            lappend lengths $length
+        }
+    }
+    set lines {}
+    set node $from
+    set index 1
+    foreach length $lengths {
+        set next [expr {$index == [llength $lengths] ? $to : "${name}_$index"}]
+        lappend lines "x${name}_$index $node $next 0 $device w=$width l=$length"
+        set node $next
+        incr index
+    }
+    return $lines
+}
+
+proc ::antler::checks::core_resistors {sizes device} {
+    set width [dict get $sizes res_width]
+    return [join [concat \
+        [chain r2a vref va $width [dict get $sizes r2_segments] $device] \
+        [chain r2b vref vb $width [dict get $sizes r2_segments] $device] \
+        [chain r1 vb ve2 $width [dict get $sizes r1_segments] $device]] \n]
+}
+
+# a measured figure against its reference: {name measured reference difference limit unit pass}
+proc ::antler::checks::compare {name measured reference limit unit {kind relative}} {
+    foreach value [list $measured $reference $limit] {
+        if {![string is double -strict $value]} {
+            error "check $name: '$value' is not a number"
+        }
+    }
+    if {$kind eq "relative"} {
+        if {$reference == 0} {
+            error "check $name: the reference is zero"
+        }
+        set difference [expr {100.0 * ($measured - $reference) / abs($reference)}]
+    } elseif {$kind eq "absolute"} {
+        set difference [expr {$measured - $reference}]
+    } else {
+        error "check $name: kind '$kind' is not relative or absolute"
+    }
+    return [dict create name $name measured $measured reference $reference difference $difference \
+        limit $limit unit $unit pass [expr {abs($difference) <= $limit}]]
+}
+
+# two curves sampled at the same points, compared where they differ most
+proc ::antler::checks::compare_curves {name measured reference limit unit} {
+    if {[llength $measured] != [llength $reference] || [llength $measured] == 0} {
+        error "check $name: curves of [llength $measured] and [llength $reference] points cannot be compared"
+    }
+    set worst ""
+    foreach a $measured b $reference {
+        set result [compare $name $a $b $limit $unit]
+        if {$worst eq "" || abs([dict get $result difference]) > abs([dict get $worst difference])} {
+            set worst $result
+        }
+    }
+    return $worst
+}
+
+# hand values of one res_xhigh_po segment from the card, as ngspice evaluates it at tt and 27 C:
+# slope and intercept of R(l) = s l + h at the sweep's level and current
+proc ::antler::checks::hand_resistor {design width} {
+    dict with design {}
+    dict with res_card {}
+    set weff [expr {$width - $dw}]
+    set bottom [expr {$res_level - $char_current * $rsheet * 20.0 / $weff}]
+    lassign $substrate s1 s2 s3 s4 s5
+    set factor [expr {($s1 + $s2 * tanh($s3 * (min(-2.0 * $bottom, $s4) + $s5))) / ($s1 + $s2 * tanh($s3 * $s5))}]
+    set slope [expr {$rsheet / $weff * $factor}]
+    set delta [expr {27.0 - $tnom}]
+    set head [expr {$head_coefficient / ($weff + $head_offset) * (1.0 + $head_tc1 * $delta + $head_tc2 * $delta * $delta)}]
+    return [list $slope [expr {2.0 * $head - $slope * $dl}]]
+}
+
+proc ::antler::checks::run_core {root design corner sizes name} {
+    dict with design {}
+    set models [::antler::spice::corner_models $kit [dict get $corner process] [dict get $corner res] [dict get $corner cap]]
+    set temps [::antler::char::sweep_points {*}$tc_sweep]
+    lassign $tc_sweep start stop step
+    set deck [::antler::spice::fill [::antler::char::read_text [file join $root char core_ideal.sp]] \
+        [dict create models $models device $pnp_device tstart $start tstop $stop tstep $step \
+        offset $check_offset resistors [core_resistors $sizes $res_device]]]
+    set names {points vref_plus vref_minus}
+    for {set i 0} {$i < [llength $temps]} {incr i} {
+        lappend names temp_$i vref_$i ione_$i itwo_$i
+    }
+    set figures [::antler::spice::run [file join $root build run $name] $deck $names]
+    if {round([dict get $figures points]) != [llength $temps]} {
+        error "core run $name has [dict get $figures points] points, not [llength $temps]"
+    }
+    set vrefs {}
+    set currents {}
+    for {set i 0} {$i < [llength $temps]} {incr i} {
+        lappend vrefs [dict get $figures vref_$i]
+        lappend currents [dict get $figures itwo_$i]
+    }
+    # the offset is va - vb, so a gain of the right sense comes out positive
+    return [dict create temps $temps vref $vrefs current $currents \
+        gain [expr {([dict get $figures vref_minus] - [dict get $figures vref_plus]) / (2.0 * $check_offset)}]]
+}
+
+proc ::antler::checks::run_mismatch {root design sizes name} {
+    dict with design {}
+    set models [::antler::spice::corner_models $kit $mismatch_section nom nom]
+    set copies {}
+    set prints {}
+    set names {}
+    for {set i 1} {$i <= $mismatch_copies} {incr i} {
+        lappend copies "xcore_$i vref_$i core"
+        lappend prints "let mc_$i = v(vref_$i)" "print mc_$i"
+        lappend names mc_$i
+    }
+    set deck [::antler::spice::fill [::antler::char::read_text [file join $root char core_mismatch.sp]] \
+        [dict create models $models device $pnp_device resistors [core_resistors $sizes $res_device] \
+        copies [join $copies \n] prints [join $prints \n]]]
+    set figures [::antler::spice::run [file join $root build run $name] $deck $names]
+    set values [dict values $figures]
+    set mean [expr {[::tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [dict create mean $mean sigma [expr {sqrt($sum / ([llength $values] - 1))}] count [llength $values]]
+}
+
+# every check of the characterisation and the committed sizes against the card or a second simulation
+proc ::antler::checks::run {root} {
+    set design [::antler::design::load [file join $root design bandgap.tcl]]
+    dict with design {}
+    set corners [::antler::limits::corners [file join $root $limits_file]]
+    set names {}
+    foreach corner $corners {
+        lappend names [dict get $corner name]
+    }
+    set data [::antler::char::load [file join $root build char] $names]
+    set sizes [::antler::design::load [file join $root design bandgap.sizes.tcl] \
+        {res_width r1_segments r2_segments ratio_target ratio_drawn branch_current offset_gain}]
+    set plan [dict create width [dict get $sizes res_width] r1 [dict get $sizes r1_segments] \
+        r2 [dict get $sizes r2_segments]]
+    set results {}
+
+    # by hand from the card
+    set width [dict get $sizes res_width]
+    lassign [hand_resistor $design $width] slope intercept
+    set fit [dict get $data tt res fit $width]
+    lappend results [compare "sheet of width $width, tt, 27 C" [lindex [dict get $fit slope] 0] $slope \
+        $hand_sheet_pct ohm/um]
+    lappend results [compare "heads of width $width, tt, 27 C" [lindex [dict get $fit intercept] 0] $intercept \
+        $hand_head_pct ohm]
+    set pnp [dict get $data tt pnp fit]
+    set dveb [expr {[::antler::char::veb [dict get $pnp 1] 27.0 $char_current] \
+        - [::antler::char::veb [dict get $pnp 8] 27.0 $char_current]}]
+    set hand [expr {$::antler::bandgap::k_over_q * 300.15 * log($pnp_ratio)}]
+    lappend results [compare "delta VEB at tt, 27 C, design current, against (kT/q) ln 8" $dveb $hand \
+        $hand_dveb_pct V]
+    foreach unit {1 8} {
+        lappend results [compare "XTI of $unit unit(s) at tt against the card" [dict get $pnp $unit xti] \
+            [dict get $res_card xti] $hand_xti_pct ""]
+    }
+
+    # ngspice runs of the core with an ideal amplifier
+    set temps [::antler::char::sweep_points {*}$tc_sweep]
+    set span [expr {[lindex $temps end] - [lindex $temps 0]}]
+    set runs {}
+    foreach name $predict_corners {
+        set corner [::antler::limits::corner $corners $name]
+        set measured [run_core $root $design $corner $sizes predict_$name]
+        set predicted [::antler::bandgap::curve $design $data $name $plan 0 $temps]
+        set vrefs {}
+        set currents {}
+        foreach point $predicted {
+            lappend vrefs [lindex $point 1]
+            lappend currents [lindex $point 2]
+        }
+        lappend results [compare_curves "vref at $name, largest difference over the sweep" \
+            [dict get $measured vref] $vrefs $predict_vref_pct V]
+        lappend results [compare "box tc at $name" [::antler::bandgap::box_tc [dict get $measured vref] $span] \
+            [::antler::bandgap::box_tc $vrefs $span] $predict_tc_ppm ppm/C absolute]
+        lappend results [compare_curves "branch current at $name, largest difference over the sweep" \
+            [dict get $measured current] $currents $predict_current_pct A]
+        dict set runs $name $measured
+    }
+    set r1 [::antler::bandgap::resistor $design [dict get $data tt res] $width [dict get $plan r1] 27.0 0]
+    set r2 [::antler::bandgap::resistor $design [dict get $data tt res] $width [dict get $plan r2] 27.0 0]
+    set pnp [dict get $data tt pnp]
+    set solved [expr {([::antler::bandgap::vref $pnp 27.0 $r1 $r2 $r2 -$check_offset] \
+        - [::antler::bandgap::vref $pnp 27.0 $r1 $r2 $r2 $check_offset]) / (2.0 * $check_offset)}]
+    set measured_gain [dict get $runs tt gain]
+    lappend results [compare "offset gain at tt, 27 C, against the equations solved" $measured_gain $solved \
+        $predict_gain_pct ""]
+    lappend results [compare "offset gain at tt, 27 C, against the linearised gain" $measured_gain \
+        [dict get $sizes offset_gain] $predict_gain_pct ""]
+
+    # resistor mismatch against copies of the core in one run
+    set mismatch [run_mismatch $root $design $sizes predict_mismatch]
+    set sigma [dict get [::antler::bandgap::resistor_sigma $design $data $plan] total]
+    lappend results [compare "vref sigma of the resistors, $mismatch_copies copies against the card" \
+        [dict get $mismatch sigma] $sigma $mismatch_sigma_pct V]
+
+    return [dict create results $results runs $runs mismatch $mismatch]
+}
+
+proc ::antler::checks::failed {outcome} {
+    set names {}
+    foreach result [dict get $outcome results] {
+        if {![dict get $result pass]} {
+            lappend names [dict get $result name]
+        }
+    }
+    return $names
+}
+
+proc ::antler::checks::report {outcome} {
+    set lines {"| Check | Value | Reference | Difference | Limit | Result |" "|---|---|---|---|---|---|"}
+    foreach result [dict get $outcome results] {
+        dict with result {}
+        if {$unit eq "ppm/C"} {
+            set text [format "%.2f ppm/C" $difference]
+            set bound [format "%.2f ppm/C" $limit]
+        } else {
+            set text [format "%+.3f%%" $difference]
+            set bound [format "%.2f%%" $limit]
+        }
+        lappend lines [format "| %s | %.6g %s | %.6g %s | %s | %s | %s |" $name $measured $unit $reference $unit $text $bound \
+            [expr {$pass ? "pass" : "fail"}]]
+    }
+    return [join $lines \n]\n
+}

@@ -1,0 +1,46 @@
+namespace eval ::antler::design {}
+
+# the variables a design or data file sets, read in an interpreter of its own
+proc ::antler::design::load {path {required {}}} {
+    if {![file readable $path]} {
+        error "file $path cannot be read"
+    }
+    set reader [interp create]
+    set status [catch {
+        $reader eval [list source [file normalize $path]]
+        set values {}
+        foreach name [$reader eval {info globals}] {
+            if {$name in {argv argv0 argc env tcl_interactive tcl_library tcl_patchLevel tcl_pkgPath
+                    tcl_platform tcl_version auto_path auto_index errorCode errorInfo tcl_rcFileName}} {
+                continue
+            }
+            if {[$reader eval [list array exists $name]]} {
+                continue
+            }
+            dict set values $name [$reader eval [list set $name]]
+        }
+        set values
+    } result]
+    interp delete $reader
+    if {$status} {
+        error "file $path cannot be read: $result"
+    }
+    foreach name $required {
+        if {![dict exists $result $name]} {
+            error "file $path does not set $name"
+        }
+    }
+    return $result
+}
+
+# a generated file of tcl settings, each value a proper list
+proc ::antler::design::write {path first values} {
+    file mkdir [file dirname $path]
+    set channel [open $path.part w]
+    puts $channel "# $first"
+    dict for {name value} $values {
+        puts $channel [list set $name $value]
+    }
+    close $channel
+    file rename -force $path.part $path
+}

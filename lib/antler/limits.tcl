@@ -1,0 +1,105 @@
+namespace eval ::antler::limits {
+    variable corner_keys {name process vdd temp res cap}
+}
+
+# the [[corner]] tables of a limits file, in file order.
+# only the forms the locked file uses are read: a quoted string, a number, or a list of strings.
+proc ::antler::limits::corners {path} {
+    variable corner_keys
+    if {![file readable $path]} {
+        error "limits file $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set corners {}
+    set current ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> table] || [regexp {^\[(\w+)\]$} $line -> table]} {
+            if {$current ne ""} {
+                lappend corners [finish_corner $current $path]
+            }
+            set current [expr {$table eq "corner" ? [dict create line $number] : ""}]
+            continue
+        }
+        if {[string index $line 0] eq "\["} {
+            error "$path:$number: header cannot be read: '$line'"
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $line -> key value]} {
+            error "$path:$number: line cannot be read: '$line'"
+        }
+        if {$current eq ""} {
+            continue
+        }
+        if {$key ni $corner_keys} {
+            error "$path:$number: corner key '$key' is not known"
+        }
+        if {[dict exists $current $key]} {
+            error "$path:$number: corner key '$key' is given twice"
+        }
+        if {[regexp {^"([^"]*)"$} $value -> text]} {
+            dict set current $key $text
+        } elseif {[string is double -strict $value]} {
+            dict set current $key $value
+        } else {
+            error "$path:$number: value of '$key' cannot be read: '$value'"
+        }
+    }
+    if {$current ne ""} {
+        lappend corners [finish_corner $current $path]
+    }
+    if {[llength $corners] == 0} {
+        error "limits file $path has no corners"
+    }
+    set names {}
+    foreach corner $corners {
+        if {[dict get $corner name] in $names} {
+            error "limits file $path names corner '[dict get $corner name]' twice"
+        }
+        lappend names [dict get $corner name]
+    }
+    return $corners
+}
+
+proc ::antler::limits::finish_corner {corner path} {
+    set line [dict get $corner line]
+    dict unset corner line
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "$path:$line: corner has no $key"
+        }
+    }
+    foreach key {vdd temp} {
+        if {![string is double -strict [dict get $corner $key]]} {
+            error "$path:$line: corner $key is not a number"
+        }
+    }
+    foreach key {res cap} {
+        if {![dict exists $corner $key]} {
+            dict set corner $key nom
+        }
+        if {[dict get $corner $key] ni {nom low high}} {
+            error "$path:$line: corner $key '[dict get $corner $key]' is not nom, low or high"
+        }
+    }
+    if {([dict get $corner res] eq "nom") != ([dict get $corner cap] eq "nom")} {
+        error "$path:$line: corner sets one of res and cap without the other"
+    }
+    return $corner
+}
+
+proc ::antler::limits::corner {corners name} {
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "corner '$name' is not in the limits file"
+}

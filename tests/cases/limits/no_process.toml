@@ -1,0 +1,10 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+vdd = 1.62
+temp = 125

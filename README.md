@@ -2,18 +2,21 @@
 
 antler-bias sizes a SKY130 bandgap reference and the mirror tree that hands its current to other blocks, draws both in Magic, and proves them on the laid-out, extracted blocks. The sizing tool, `antler`, is a Tcl 8.6 package in `lib/antler/` with the entry `bin/antler`. The design is described in `doc/`, its review table is `doc/design_review.rst`, and the specification is `signoff/bandgap.limits.toml`.
 
-The first block built is the PNP array of the bandgap core, `pnp_array`. The core, the amplifier, the resistor array and the mirror tree follow in later stages, and every item not built yet stands in `signoff/pending`.
+The first block built is the PNP array of the bandgap core, `pnp_array`. The tool characterises the kit's PNP and res_xhigh_po at the seven locked corners and sizes the core's resistors from the bandgap equations, as `doc/sizing.md` describes. The core, the amplifier, the resistor array and the mirror tree follow in later stages, and every item not built yet stands in `signoff/pending`.
 
 ## Commands
 
 | Command | Does |
 |---|---|
-| `make` | draws the layouts into `build/gds/` and types out the netlists into `build/cells/` |
-| `make test` | builds, runs the unit tests, the net check, the delta VEB bench on the extracted array, and `signoff run signoff/bandgap.toml`, and fails when any of them fails |
+| `make` | characterises and sizes, draws the layouts into `build/gds/` and types out the netlists into `build/cells/` |
+| `make characterise` | runs the PNP and resistor sweeps at every locked corner into `build/char/`, one corner a job |
+| `make size` | solves the core's resistors into `build/design/bandgap.sizes.tcl` and writes `build/report/sizing.md` |
+| `make predictions` | compares the fits with the card and the committed sizes with ngspice runs of the core, into `build/report/predictions.md` |
+| `make test` | builds, runs the unit tests, the predictions, the net check, the delta VEB bench on the extracted array, and `signoff run signoff/bandgap.toml`, and fails when any of them fails |
 | `make net-check` | checks that every tap of the built PNP array reaches vss in metal and that no pin lies under metal of another net |
 | `make body-tc` | runs the planning deck `char/body_tc.sp` of the second review's first case, outside the tests |
 
-`make test` runs every part even after one has failed. The unit tests end with a line `N passed, N failed`.
+`design/bandgap.sizes.tcl` is generated. Later steps read it rather than the built copy, and `signoff run` fails while the two differ, so a change that moves the sizes is committed with the new file copied from `build/design/`. `make test` runs every part even after one has failed. The unit tests end with a line `N passed, N failed`.
 
 ## Sign-off
 
@@ -30,6 +33,6 @@ The project's sign-off is `signoff run signoff/bandgap.toml`, a tool the project
 | KLayout | the kit's DRC deck inside signoff | Debian package klayout |
 | KLayout's Python module | the net check `layout/net_check.py` and its test layouts | `$PYTHON_EXE` or `python3` where either imports `klayout.db`, or else the PyPI package klayout in a venv under `build/venv` |
 | tclsh 8.6 | the tool and its tests | Debian package tcl8.6 |
-| tcllib | the tool's later steps, not imported yet | Debian package tcllib, from the stage that first imports it |
+| tcllib | math::linearalgebra for the fits | Debian package tcllib |
 
 Debian 13's netgen-lvs is netgen 1.5.133. In a run of `.ci/run` with it alone on the PATH, signoff's lvs and pex stopped with "netgen gave no verdict", so sign-off needs a newer netgen on the PATH, such as the 1.5.321 it was run with here. The decks and the figures in `doc/` were run with ngspice 45. Debian 13's package is ngspice 44.2, so a machine without ngspice 45 on the PATH runs an older simulator, and `.ci/run` prints the version it found. The sky130A kit must be under `$PDK_ROOT`, and only the kit's processes there are used. `.ci/run` fails with a message that names any tool it cannot get, and the run needs nothing from HOME.
