@@ -8,16 +8,16 @@ DESIGN = design/bandgap.tcl design/pnp_array.tcl
 
 CORNERS := $(shell bin/antler corners)
 CHAR = $(foreach corner,$(CORNERS),build/char/$(corner)/res.tcl)
-JOBS := $(shell nproc)
+
+# one job a core, so that the corners are characterised side by side
+MAKEFLAGS += -j$(shell nproc)
 
 .PHONY: all characterise size predictions layout netlist test unit net-check dveb signoff body-tc clean
 
 all: characterise size layout netlist
 
-# one corner a job, as many jobs as cores
-characterise:
+characterise: $(CHAR)
 	@test -n "$(CORNERS)" || { echo "no corners: 'bin/antler corners' failed"; exit 1; }
-	@$(MAKE) --no-print-directory -j$(JOBS) $(CHAR)
 
 build/char/%/res.tcl: char/pnp.sp char/res.sp $(DESIGN) signoff/bandgap.limits.toml $(LIB)
 	bin/antler characterise $*

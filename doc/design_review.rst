@@ -122,7 +122,7 @@ Design review
      - A segment drew 4.647 uA at -40 C and 4.650 uA at 125 C.
      - high
      - The characterisation uses what ngspice evaluates. The fix of the plan is replaced by SR1's.
-     - ``char/res.sp`` at every corner. Its fitted body shows no temperature coefficient, under 2e-10 per K. ``make predictions`` compares the sheet and heads with the card by hand, and the ``res-fit`` tests of ``tests/char.test`` cover the fit. SR1 covers the silicon side.
+     - ``char/res.sp`` at every corner. Its fitted body shows no temperature coefficient, under 2e-10 per K. ``make predictions`` compares the sheet and heads with a hand calculation from the card's equations, and the ``res-fit`` tests of ``tests/char.test`` cover the fit. SR1 covers the silicon side.
      - met
    * - DR14
      - The PNP's saturation current follows the resistor corner.

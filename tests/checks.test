@@ -71,7 +71,7 @@ set card {rsheet 2000 dw 0.056 dl 0.0592 head_coefficient 188.2 head_offset 1.41
     head_tc2 -1.3e-5 tnom 25 substrate {1.2 41.26e-3 8.697e-3 24 39.86} xti 5.0}
 set design [dict create res_card $card res_level 0.9 char_current 2.5e-6]
 
-# by hand: weff 2.794 um, sheet 2000 / 2.794 = 715.82 ohm/um before the substrate factor;
+# hand values: weff 2.794 um, sheet 2000 / 2.794 = 715.82 ohm/um before the substrate factor;
 # heads 188.2 / 4.204 = 44.767 ohm each, times 1 - 8.6e-4 - 5.2e-5 at 27 C
 test hand-resistor {the card's sheet and heads at 2.85 um} -body {
     lassign [antler::checks::hand_resistor $design 2.85] slope intercept

@@ -146,7 +146,7 @@ proc ::antler::checks::run {root} {
         r2 [dict get $sizes r2_segments]]
     set results {}
 
-    # by hand from the card
+    # hand calculations from the card
     set width [dict get $sizes res_width]
     lassign [hand_resistor $design $width] slope intercept
     set fit [dict get $data tt res fit $width]

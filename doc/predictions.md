@@ -4,7 +4,7 @@ Every figure that the sizing reports and that signoff does not simulate is compa
 
 The figures below are from `make predictions` with ngspice 45 on the sizes committed in `design/bandgap.sizes.tcl`. The value is the characterisation's fit or the ngspice run, and the reference is the hand calculation or the tool's prediction.
 
-## By hand from the card
+## Hand calculations from the card
 
 | Check | Value | Reference | Difference | Limit |
 |---|---|---|---|---|
@@ -16,7 +16,7 @@ The figures below are from `make predictions` with ngspice 45 on the sizes commi
 
 The hand sheet is rsheet / (w - 0.056 um) times the card's substrate factor at the sweep's bottom node. The hand heads are 2 · 188.2 / (w - 0.056 + 1.41) ohm with the head coefficients at 27 C, less the sheet times the card's length offset of 0.0592 um. The 0.33% left on the heads is the bending of R(l) that the substrate factor gives, since the bottom node of a longer resistor sits lower.
 
-The fitted XTI is that of VEB against emitter current, which is what the core forces. It takes in the card's temperature coefficients of the emission coefficient (tnf1, tnf2) and of the current gain (xtb), so it is above the card's xti of 5.0. The limit catches a factor of 2 or a sign, not that difference.
+The fitted XTI is that of VEB against emitter current, which is what the core forces, and the card adds temperature coefficients of the emission coefficient (tnf1, tnf2) and of the current gain (xtb) to its xti of 5.0. The hand value is the card's xti alone, so the limit is set to catch a factor of 2 or a sign, not the 12% between them.
 
 ## The core with an ideal amplifier
 
@@ -30,7 +30,7 @@ The fitted XTI is that of VEB against emitter current, which is what the core fo
 | sf | -0.029% | 35.19 ppm/C | 34.38 ppm/C | 0.81 ppm/C | -0.046% |
 | fs | -0.030% | 37.34 ppm/C | 36.42 ppm/C | 0.92 ppm/C | -0.047% |
 
-The aims are vref within 0.3% and box TC within 2 ppm/C, and all are met. ngspice gives 0.7 to 0.9 ppm/C more than the prediction at every corner, with a branch current about 0.05% lower. The resistors in the core sit at other voltages to the substrate than in the characterisation, which is one cause that the equations leave out.
+The aims are vref within 0.3% and box TC within 2 ppm/C, and all are met. ngspice gives 0.7 to 0.9 ppm/C more than the prediction at every corner, with a branch current about 0.05% lower. One difference that the equations leave out is that the resistors in the core sit at other voltages to the substrate than in the characterisation. No run here has measured its share.
 
 | Offset gain at tt and 27 C | Value |
 |---|---|

@@ -26,7 +26,7 @@ Here x = ln(I/I0), T0 = 300.15 K, I0 is the design current and VT = kT/q. VG0, X
 
 `char/res.sp` drives the design current through res_xhigh_po of each width (0.35, 0.69, 1.41, 2.85 and 5.73 um) and of lengths 2, 5, 10, 20 and 40 um, from a node at 0.9 V, at -40, 27, 80 and 125 C. The top node sits near the core's resistor levels because the card's body resistance depends on its voltage to the substrate. At each temperature the tool fits R(l) = s l + h, where s is the body per um of length and h is the two heads less the body's length offset. Each part then gets p(T) = p27 (1 + a ΔT + b ΔT²) through -40, 27 and 125 C, and the 80 C point must agree with it. The step fails when a point is more than 0.2% off either fit.
 
-ngspice 45 does not apply the body's temperature coefficient (DR13), so the slope's a and b come out below 2e-10 per K. Only the heads change with temperature in simulation.
+ngspice 45 does not apply the body's temperature coefficient (DR13), so the slope's a comes out below 2e-10 per K and its b below 1e-11 per K². Only the heads change with temperature in simulation.
 
 ## Equations
 
