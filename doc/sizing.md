@@ -8,7 +8,7 @@
 | `make size` | `design/bandgap.tcl`, `build/char/` | `build/design/bandgap.sizes.tcl`, `build/report/sizing.md` |
 | `make predictions` | `design/bandgap.sizes.tcl`, `build/char/`, `char/core_ideal.sp`, `char/core_mismatch.sp` | `build/report/predictions.md` |
 
-`make` runs the first two. `make characterise` runs one corner a job with as many jobs as cores, and took 3.0 s on two cores of this machine. Every deck runs through the one ngspice runner, in its own folder under `build/run/`, with one thread and seed 1.
+`make` runs the first two. `make characterise` runs one corner a job with as many jobs as cores, and took 2.5 s on two cores of this machine. Every deck runs through the one ngspice runner, in its own folder under `build/run/`, with one thread and seed 1.
 
 ## Characterisation
 
