@@ -50,7 +50,6 @@ set length_grid 0.01
 # checks of the fits and the sizes against the card and against ngspice
 set hand_sheet_pct 0.5
 set hand_head_pct 1.0
-set hand_dveb_pct 3.0
 set hand_xti_pct 15.0
 set predict_corners {tt ss_cold ff_hot sf fs}
 set predict_vref_pct 0.3

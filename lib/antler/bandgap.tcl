@@ -1,7 +1,4 @@
 namespace eval ::antler::bandgap {
-    variable k_over_q 8.617333262e-5
-    variable kelvin 273.15
-
     # the temperature models of res_xhigh_po: 0 as ngspice 45 evaluates the kit, 1 with the card's body coefficient
     variable models {0 1}
 
@@ -94,11 +91,9 @@ proc ::antler::bandgap::resistor {design res width segments celsius model} {
 # R2a and R2b are the resistors above Q1 and above R1.
 proc ::antler::bandgap::currents {pnp celsius r1 r2a r2b {offset 0.0}} {
     variable current_iterations
-    variable k_over_q
-    variable kelvin
     set one [dict get $pnp fit 1]
     set eight [dict get $pnp fit 8]
-    set vt [expr {$k_over_q * ($celsius + $kelvin)}]
+    set vt [expr {$::antler::char::k_over_q * ($celsius + $::antler::char::kelvin)}]
     set i2 [expr {$vt * log(8.0) / $r1}]
     for {set n 0} {$n < $current_iterations} {incr n} {
         set i1 [expr {($i2 * $r2b - $offset) / $r2a}]

@@ -70,6 +70,8 @@ proc ::antler::checks::hand_resistor {design width} {
     dict with design {}
     dict with res_card {}
     set weff [expr {$width - $dw}]
+
+    # bottom node of a 20 um resistor, in the middle of the swept lengths
     set bottom [expr {$res_level - $char_current * $rsheet * 20.0 / $weff}]
     lassign $substrate s1 s2 s3 s4 s5
     set factor [expr {($s1 + $s2 * tanh($s3 * (min(-2.0 * $bottom, $s4) + $s5))) / ($s1 + $s2 * tanh($s3 * $s5))}]
@@ -157,9 +159,9 @@ proc ::antler::checks::run {root} {
     set pnp [dict get $data tt pnp fit]
     set dveb [expr {[::antler::char::veb [dict get $pnp 1] 27.0 $char_current] \
         - [::antler::char::veb [dict get $pnp 8] 27.0 $char_current]}]
-    set hand [expr {$::antler::bandgap::k_over_q * 300.15 * log($pnp_ratio)}]
-    lappend results [compare "delta VEB at tt, 27 C, design current, against (kT/q) ln 8" $dveb $hand \
-        $hand_dveb_pct V]
+    set judged [::antler::pnp::judge_dveb $dveb 27.0 $pnp_ratio $pnp_dveb_limit_pct]
+    lappend results [compare "delta VEB at tt, 27 C, design current, against (kT/q) ln 8" $dveb \
+        [dict get $judged hand] $pnp_dveb_limit_pct V]
     foreach unit {1 8} {
         lappend results [compare "XTI of $unit unit(s) at tt against the card" [dict get $pnp $unit xti] \
             [dict get $res_card xti] $hand_xti_pct ""]

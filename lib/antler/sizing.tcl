@@ -47,7 +47,7 @@ proc ::antler::sizing::sizes {design data plan} {
     set r1 [::antler::bandgap::resistor $design $res $width [dict get $plan r1] 27.0 0]
     set r2 [::antler::bandgap::resistor $design $res $width [dict get $plan r2] 27.0 0]
     lassign [::antler::bandgap::currents $pnp 27.0 $r1 $r2 $r2] i1 i2
-    set vt [expr {$::antler::bandgap::k_over_q * 300.15}]
+    set vt [expr {$::antler::char::k_over_q * $::antler::char::t0}]
     return [dict create \
         res_width $width \
         r1_segments [dict get $plan r1] \
