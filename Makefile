@@ -12,7 +12,9 @@ CHAR = $(foreach corner,$(CORNERS),build/char/$(corner)/res.tcl)
 # one job a core, so that the corners are characterised side by side
 MAKEFLAGS += -j$(shell nproc)
 
-.PHONY: all characterise size predictions layout netlist test unit net-check dveb signoff body-tc clean
+LAYOUTS = pnp_array res_array
+
+.PHONY: all characterise size predictions layout netlist test unit net-check layout-check dveb ratio signoff body-tc clean
 
 all: characterise size layout netlist
 
@@ -30,9 +32,9 @@ build/design/bandgap.sizes.tcl: $(CHAR) $(DESIGN) signoff/bandgap.limits.toml $(
 predictions: characterise
 	bin/antler predictions
 
-layout: build/gds/pnp_array.gds
+layout: $(foreach cell,$(LAYOUTS),build/gds/$(cell).gds)
 
-netlist: build/cells/pnp_array.spice
+netlist: $(foreach cell,$(LAYOUTS),build/cells/$(cell).spice)
 
 build/gds/pnp_array.gds: layout/pnp_array.tcl design/pnp_array.tcl $(LIB)
 	@mkdir -p build/log
@@ -40,11 +42,20 @@ build/gds/pnp_array.gds: layout/pnp_array.tcl design/pnp_array.tcl $(LIB)
 	@grep "pnp_array layout:" build/log/pnp_array.magic.log
 	@test -s $@
 
+build/gds/res_array.gds: layout/res_array.tcl design/res_array.tcl design/bandgap.sizes.tcl $(LIB)
+	@mkdir -p build/log
+	$(MAGIC) layout/res_array.tcl </dev/null >build/log/res_array.magic.log 2>&1 || { tail -n 20 build/log/res_array.magic.log; exit 1; }
+	@grep "res_array layout:" build/log/res_array.magic.log
+	@test -s $@
+
 build/cells/pnp_array.spice: cells/pnp_array.tcl design/pnp_array.tcl $(LIB)
 	tclsh cells/pnp_array.tcl $@
 
-build/extracted/pnp_array.spice: build/gds/pnp_array.gds cells/pnp_array.spice signoff/bandgap.toml
-	signoff extract signoff/bandgap.toml pnp_array
+build/cells/res_array.spice: cells/res_array.tcl design/res_array.tcl design/bandgap.sizes.tcl $(LIB)
+	tclsh cells/res_array.tcl $@
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/bandgap.toml
+	signoff extract signoff/bandgap.toml $*
 
 unit:
 	tclsh tests/all.tcl
@@ -52,8 +63,19 @@ unit:
 net-check: build/gds/pnp_array.gds
 	$(PYTHON) layout/net_check.py build/gds/pnp_array.gds pnp_array vss
 
+# every built layout, each checked even after one fails
+layout-check: layout
+	@status=0; \
+	for cell in $(LAYOUTS); do \
+		$(PYTHON) layout/layout_check.py build/gds/$$cell.gds $$cell vss || status=1; \
+	done; \
+	exit $$status
+
 dveb: build/extracted/pnp_array.spice
 	bin/antler dveb build/extracted/pnp_array.spice
+
+ratio: build/extracted/res_array.spice characterise
+	bin/antler ratio build/extracted/res_array.spice
 
 signoff: all
 	signoff run signoff/bandgap.toml
@@ -64,7 +86,9 @@ test: all
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory predictions || status=1; \
 	$(MAKE) --no-print-directory net-check || status=1; \
+	$(MAKE) --no-print-directory layout-check || status=1; \
 	$(MAKE) --no-print-directory dveb || status=1; \
+	$(MAKE) --no-print-directory ratio || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 

@@ -42,6 +42,9 @@ set budget_corner ff_hot
 set budget_sigma_resistor 3.4e-3
 set ratio_tolerance 1e-3
 
+# the drawn array against the sizing, and one of its segments against the card
+set ratio_resistance_pct 1.0
+
 # segments: every length on a 0.01 um grid, so that half a segment lies on Magic's 0.005 um grid
 set segment_length_max 20
 set segment_length_min 2

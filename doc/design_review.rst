@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds one row for each finding against the design: the design review of the architecture (DR1 to DR15), its second review (SR1 to SR3), the review of the built stage 1 (R1 to R9), and the findings of stage 2 (C1 to C3). Each row gives the failing case, the severity, the fix or the reason for none, the test or run that covers the finding, and its state. A finding stays open until the named test or run exists and passes, and an open finding is named on the pending list ``signoff/pending``.
+This table holds one row for each finding against the design: the design review of the architecture (DR1 to DR15), its second review (SR1 to SR3), the review of the built stage 1 (R1 to R9), and the findings of stages 2 and 3 (C1 to C5). Each row gives the failing case, the severity, the fix or the reason for none, the test or run that covers the finding, and its state. A finding stays open until the named test or run exists and passes, and an open finding is named on the pending list ``signoff/pending``.
 
 Severity
 --------
@@ -101,7 +101,7 @@ Design review
      - A 40-sample Monte Carlo gives 31.5 mV of vref sigma at W = 0.35 um.
      - high
      - The sizing sets the width from the resistor share of the sigma budget, which gives 2.85 um.
-     - ``antler size`` tries each width from the narrowest and took 2.85 um, with 3.04 mV against 6.22 mV at 1.41 um. ``make predictions`` compares the share with 40 copies of the core at tt_mm, which gave 2.69 mV.
+     - ``antler size`` tries each width from the narrowest and took 2.85 um, with 3.04 mV against 6.22 mV at 1.41 um. ``make predictions`` compares the share with 40 copies of the core at tt_mm, which gave 2.69 mV. ``res_array`` is drawn at 2.85 um, and ``make ratio`` measures its resistances on the extracted cell.
      - met
    * - DR11
      - The gain from amplifier offset to vref is about 12, not R2/R1.
@@ -115,7 +115,7 @@ Design review
      - Curvature alone gives 17 to 18 ppm/C at tt, not 12, and the amplifier's drift had no line.
      - medium
      - The budget carries the measured lines, with the ratio within 0.1% of its target after SR1.
-     - ``antler size`` solves the ratio with the fitted curvature and draws it within 0.1%, 9.4311 against 9.4310. ``size-r2-tolerance-inside`` and ``size-r2-tolerance-past`` in ``tests/bandgap.test`` hold the trim segment to the tolerance. C3 records that the worst corner is over the budget's 36 ppm/C line.
+     - ``antler size`` solves the ratio with the fitted curvature and draws it within 0.1%, 9.4311 against 9.4310. ``size-r2-tolerance-inside`` and ``size-r2-tolerance-past`` in ``tests/bandgap.test`` hold the trim segment to the tolerance. ``make ratio`` holds R2a / R1 and R2b / R1 of the extracted ``res_array`` within 0.1% of the target, -0.016% and -0.006% with wire resistance, and ``judge-ratio-just-past`` in ``tests/resarray.test`` and ``ratio-short-trim`` in ``tests/cli.test`` show that 0.1% past fails. C3 records that the worst corner is over the budget's 36 ppm/C line.
      - met for the ratio, see C3
    * - DR13
      - ngspice 45 drops the res_xhigh_po body temperature coefficient.
@@ -158,7 +158,7 @@ Second review
      - At R2/R1 = 9.632, tuned as ngspice evaluates the kit, box TC is 18.4 ppm/C without the card's body coefficient and 63.5 ppm/C with it.
      - high
      - The ratio is the one whose larger box TC of the two resistor models is least over the seven corners, and the project's tc-body run holds the extracted core to 40 ppm/C with the coefficient.
-     - ``make body-tc`` runs ``char/body_tc.sp`` at tt and gave the figures in the table below it. ``antler size`` takes the ratio of least worst box TC over both models and seven corners, 9.4310, with 37.53 ppm/C at the worst corner. The tc-body run on the extracted core (stage 5) is not built.
+     - ``make body-tc`` runs ``char/body_tc.sp`` at tt and gave the figures in the table below it. ``antler size`` takes the ratio of least worst box TC over both models and seven corners, 9.4310, with 37.53 ppm/C at the worst corner. ``make ratio`` holds the drawn ratio of the extracted ``res_array`` within 0.1%. The tc-body run on the extracted core (stage 5) is not built.
      - met in the sizing, open for the extracted core under ``antler:tc-body``
    * - SR2
      - The adjustable buffer cannot reach 0.8 V as planned.
@@ -272,10 +272,10 @@ The skeleton and the PNP array were run on a clean clone with an empty HOME and 
      - ``signoff lock`` in every ``signoff run`` accepts the list as a narrowing of the locked one. It does not check that an unbuilt item is listed.
      - fixed
 
-Stage 2 findings
-----------------
+Stage 2 and 3 findings
+----------------------
 
-These were found while the characterisation and the sizing were built, by the runs named in each row.
+These were found while the characterisation, the sizing and the resistor array were built, by the runs named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -309,3 +309,17 @@ These were found while the characterisation and the sizing were built, by the ru
      - None in the sizing, since no ratio lowers the worst corner further. The 1.6 ppm/C that is left is about 0.32 mV at vref over the range, or 28 uV at the amplifier's input with a gain of 11.5, so the amplifier stage has to hold its drift's spread under 28 uV rather than 35 uV.
      - ``make predictions`` prints both figures at every run.
      - open, ``bandgap:spec:tc*`` and ``antler:error-amplifier``
+   * - C4
+     - Magic wrote the resistor segments without their urpm layer, and the kit's extraction read them as res_generic_po.
+     - In the first build of ``res_array`` the layout script counted DRC errors in the full rules before ``gds write``. The GDS then held urpm only in 80 nm slivers between segments, and ``signoff extract`` found 9 res_generic_po in the layout against 5 res_xhigh_po in the schematic. A short Magic script showed the same on three segments, with urpm present when the GDS was written before the check and absent after it.
+     - high
+     - ``layout/res_array.tcl`` writes the GDS and saves the cell before it counts DRC errors. The layout check finds a segment only where urpm covers its poly, so a GDS without urpm stops it with no resistor segment.
+     - signoff's lvs on ``res_array`` in every ``signoff run``, and ``make layout-check``, which counts 42 segments.
+     - fixed
+   * - C5
+     - The resistor array is over its line of the area budget.
+     - ``res_array`` with its guard ring is 5,421.3 um2, against the 4,000 um2 that the architecture gives it. The row of 42 segments at 3.33 um is 143 um long with its ring, and the two routing channels of 7 and 4 metal2 tracks make up 15.4 um of its 37.9 um height.
+     - low
+     - None yet. The block's area is a stretch row of 20,000 um2, and the other lines of the budget sum to 13,400 um2, so the block can still meet it. Narrower tracks or fewer crossing links would shorten the channels.
+     - ``signoff run`` reports ``res_array.area_um2``.
+     - open, the stretch row ``area`` of the specification

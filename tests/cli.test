@@ -5,7 +5,7 @@ set antler [file join $root bin antler]
 set cases [file join $root tests cases]
 source [file join $root tests common.tcl]
 
-set usage "usage: antler corners\n       antler characterise CORNER\n       antler size\n       antler predictions\n       antler dveb NETLIST\n       antler sim DECK FIGURE..."
+set usage "usage: antler corners\n       antler characterise CORNER\n       antler size\n       antler predictions\n       antler dveb NETLIST\n       antler ratio NETLIST\n       antler sim DECK FIGURE..."
 
 proc antler {args} {
     global antler
@@ -69,5 +69,20 @@ test dveb-cut-netlist {a netlist cut off mid-line fails} -body {
 test dveb-one-to-seven {a 1:7 array fails the bench at 50.3 mV} -body {
     antler dveb [file join $cases pnp_array_1to7.spice]
 } -match glob -result {1 {pnp_array delta VEB: 50.* mV * hand value 53.785 mV, -*: fail}}
+
+# ratio
+test ratio-arguments {ratio without a netlist or with two prints the usage and exits 2} -body {
+    list [antler ratio] [antler ratio [file join $cases res_array_short_trim.spice] [file join $cases divider.sp]]
+} -result [list [list 2 $usage] [list 2 $usage]]
+
+test ratio-missing-netlist {a missing netlist fails} -body {
+    antler ratio [file join $cases nothere.spice]
+} -match glob -result {1 {antler ratio: netlist * cannot be read}}
+
+test ratio-short-trim {R2a with its trim 0.3 um short fails the ratio by 0.12% and passes the rest} -body {
+    lassign [antler ratio [file join $cases res_array_short_trim.spice]] code output
+    list $code [regexp -all -line {\| pass \|$} $output] \
+        [regexp -line {^\| R2a / R1 against the target ratio \| .* \| -0.1[0-9]*% \| 0.10% \| fail \|$} $output]
+} -result {1 5 1}
 
 cleanupTests

@@ -42,6 +42,35 @@ test drawn-equals-map {each unit is drawn where the map puts it} -body {
     expr {[lsort $drawn] eq [lsort $planned]}
 } -result 1
 
+# a unit renamed in the layout script keeps its place and its name's role, so the roles are read
+# from the geometry as well, by the emitter nets that the layout check extracts
+source [file join $root tests common.tcl]
+set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "python3"}]
+
+proc roles_by_name {path} {
+    global pnp_cell pnp_pitch
+    set letters {q1 1 q2 2 dummy d}
+    set grid [lrepeat 5 [lrepeat 5 .]]
+    foreach unit [antler::pnp::read_mag $path $pnp_cell $pnp_pitch] {
+        dict with unit {}
+        lset grid $row $col [dict get $letters $role]
+    }
+    return [join [lmap line $grid {join $line " "}] \n]
+}
+
+test drawn-roles-geometry {the roles of the units by name are the roles by their emitter nets} -body {
+    lassign [run_command $python [file join $root layout layout_check.py] --roles \
+        [file join $root build gds pnp_array.gds] pnp_array vss] code geometry
+    list $code [expr {[roles_by_name $built] eq $geometry}]
+} -result {0 1}
+
+test drawn-renamed {Q1 renamed as a dummy differs from the roles by geometry} -body {
+    set path [variant renamed "pnp_05v5_W3p40L3p40  q1" "pnp_05v5_W3p40L3p40  d17"]
+    lassign [run_command $python [file join $root layout layout_check.py] --roles \
+        [file join $root build gds pnp_array.gds] pnp_array vss] code geometry
+    list $code [expr {[roles_by_name $path] eq $geometry}]
+} -result {0 0}
+
 test drawn-reversed {units read in reverse file order land in the same slots} -body {
     set channel [open $built r]
     set lines [split [read $channel] \n]

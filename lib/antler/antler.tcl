@@ -13,5 +13,6 @@ source [file join $::antler::library char.tcl]
 source [file join $::antler::library bandgap.tcl]
 source [file join $::antler::library sizing.tcl]
 source [file join $::antler::library checks.tcl]
+source [file join $::antler::library resarray.tcl]
 
 package provide antler 0.1

@@ -2,12 +2,7 @@ namespace eval ::antler::checks {}
 
 # a resistor of segments in series from one node to another, typed out
 proc ::antler::checks::chain {name from to width segments device} {
-    set lengths {}
-    foreach {count length} $segments {
-        for {set i 0} {$i < $count} {incr i} {
-            lappend lengths $length
-        }
-    }
+    set lengths [::antler::resarray::lengths $segments]
     set lines {}
     set node $from
     set index 1

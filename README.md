@@ -2,7 +2,7 @@
 
 antler-bias sizes a SKY130 bandgap reference and the mirror tree that hands its current to other blocks, draws both in Magic, and proves them on the laid-out, extracted blocks. The sizing tool, `antler`, is a Tcl 8.6 package in `lib/antler/` with the entry `bin/antler`. The design is described in `doc/`, its review table is `doc/design_review.rst`, and the specification is `signoff/bandgap.limits.toml`.
 
-The first block built is the PNP array of the bandgap core, `pnp_array`. The tool characterises the kit's PNP and res_xhigh_po at the seven locked corners and sizes the core's resistors from the bandgap equations, as `doc/sizing.md` describes. The core, the amplifier, the resistor array and the mirror tree follow in later stages, and every item not built yet stands in `signoff/pending`.
+The blocks built so far are the PNP array of the bandgap core, `pnp_array`, and its resistor array, `res_array`. The tool characterises the kit's PNP and res_xhigh_po at the seven locked corners and sizes the core's resistors from the bandgap equations, as `doc/sizing.md` describes, and `doc/layout.md` describes both layouts. The core, the amplifier and the mirror tree follow in later stages, and every item not built yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -12,8 +12,10 @@ The first block built is the PNP array of the bandgap core, `pnp_array`. The too
 | `make characterise` | runs the PNP and resistor sweeps at every locked corner into `build/char/`, one corner a job |
 | `make size` | solves the core's resistors into `build/design/bandgap.sizes.tcl` and writes `build/report/sizing.md` |
 | `make predictions` | compares the fits with the card and the committed sizes with ngspice runs of the core, into `build/report/predictions.md` |
-| `make test` | builds, runs the unit tests, the predictions, the net check, the delta VEB bench on the extracted array, and `signoff run signoff/bandgap.toml`, and fails when any of them fails |
+| `make test` | builds, runs the unit tests, the predictions, the net check, the layout check, the delta VEB bench on the extracted PNP array, the ratio bench on the extracted resistor array, and `signoff run signoff/bandgap.toml`, and fails when any of them fails |
 | `make net-check` | checks that every tap of the built PNP array reaches vss in metal and that no pin lies under metal of another net |
+| `make layout-check` | checks every built layout for its dummies and guard rings, found by their devices, as `doc/layout.md` describes |
+| `make ratio` | measures R2a, R2b and R1 on the extracted resistor array and compares them with the sizing, into `build/report/ratio_res_array.md` |
 | `make body-tc` | runs the planning deck `char/body_tc.sp` of the second review's first case, outside the tests |
 
 `design/bandgap.sizes.tcl` is generated. Later steps read it rather than the built copy, and `signoff run` fails while the two differ, so a change that moves the sizes is committed with the new file copied from `build/design/`. `make test` runs every part even after one has failed. The unit tests end with a line `N passed, N failed`.
@@ -31,7 +33,7 @@ The project's sign-off is `signoff run signoff/bandgap.toml`, a tool the project
 | netgen | LVS inside signoff | `netgen` on the PATH, or else Debian package netgen-lvs, whose own `netgen` folder `.ci/run` puts on the PATH. Debian's package named netgen is a mesh generator and is never installed |
 | ngspice | characterisation and benches | the one on the PATH, or else Debian package ngspice |
 | KLayout | the kit's DRC deck inside signoff | Debian package klayout |
-| KLayout's Python module | the net check `layout/net_check.py` and its test layouts | `$PYTHON_EXE` or `python3` where either imports `klayout.db`, or else the PyPI package klayout in a venv under `build/venv` |
+| KLayout's Python module | the net check `layout/net_check.py`, the layout check `layout/layout_check.py` and their test layouts | `$PYTHON_EXE` or `python3` where either imports `klayout.db`, or else the PyPI package klayout in a venv under `build/venv` |
 | tclsh 8.6 | the tool and its tests | Debian package tcl8.6 |
 | tcllib | math::linearalgebra for the fits | Debian package tcllib |
 

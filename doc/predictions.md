@@ -52,3 +52,20 @@ The plan's form is 5.1% under ngspice (review row C2). The tool's gain is the li
 | difference, limit 40% | -11.5% |
 
 A sigma from 40 samples has a relative standard error of about 11%, so the limit is set to catch a factor of 2 and not the sampling spread.
+
+## The drawn resistor array
+
+`make ratio` runs `benches/res_ratio.sp` through the project's ngspice runner on the extracted `res_array`, with wire resistance, at tt and 27 C. It holds vref, va, vb and ve2 at the levels that the equations give for the core at that point, reads the three resistances from the source currents, and compares them with the sizing's predictions, heads included. The table goes to `build/report/ratio_res_array.md`, and the step fails on any difference over its limit or on a missing figure.
+
+| Check | Value | Reference | Difference | Limit |
+|---|---|---|---|---|
+| R2a against the sizing | 203,044 ohm | 202,787 ohm | +0.127% | 1% |
+| R2b against the sizing | 203,065 ohm | 202,787 ohm | +0.137% | 1% |
+| R1 against the sizing | 21,532.9 ohm | 21,501.9 ohm | +0.144% | 1% |
+| R2a / R1 against the target ratio | 9.42946 | 9.4310 | -0.016% | 0.1% |
+| R2b / R1 against the target ratio | 9.43047 | 9.4310 | -0.006% | 0.1% |
+| one segment of R1 against the card | 10,766.4 ohm | 10,750.9 ohm | +0.145% | 1% |
+
+The bias is vref 1.2176 V, va and vb 0.7039 V and ve2 0.6495 V. The hand value of a segment is s l + h from the card's sheet and head equations at 14.96 um, with s and h as in the first table, and the measured one is half of R1. The resistances sit about 0.13% above the prediction, which is the wiring, contacts and vias that the extraction adds, about 15 ohm for each segment. With wire resistance left out, the same bench gave R1 within 0.009% of its prediction.
+
+A copy of the committed netlist with R2a's trim segment 0.3 um short, `tests/cases/res_array_short_trim.spice`, fails the R2a ratio at -0.120% and passes the other five checks, in `tests/cli.test`.
