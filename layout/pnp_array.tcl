@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/lib/antler/pnp.tcl
 source $root/lib/antler/magic.tcl
 source $root/design/pnp_array.tcl
+namespace import ::antler::magic::paint_box ::antler::magic::label_port
 
 # unit geometry in um from the device cell's lower-left corner
 set collector_ring {0.13 0.625}
@@ -10,17 +11,6 @@ set emitter {1.825 4.875}
 set guard_gap 1.0
 set guard_width 0.6
 set column_width 2.0
-
-proc paint_box {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc label_port {name layer index x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make $index
-}
 
 # the frame covers collector and base rings, so every vss terminal joins one metal1 mesh
 proc draw_frame {x y} {
@@ -168,22 +158,7 @@ proc build {} {
         [list $lo $in_y $hi_x $hi_y] \
         [list $lo $lo $in $hi_y] \
         [list $in_x $lo $hi_x $hi_y]]
-    foreach side $sides {
-        lassign $side x0 y0 x1 y1
-        paint_box psubdiff $x0 $y0 $x1 $y1
-        paint_box locali $x0 $y0 $x1 $y1
-        paint_box metal1 $x0 $y0 $x1 $y1
-    }
-    set inset 0.165
-    foreach side $sides {
-        lassign $side x0 y0 x1 y1
-        set x0 [expr {$x0 + $inset}]
-        set y0 [expr {$y0 + $inset}]
-        set x1 [expr {$x1 - $inset}]
-        set y1 [expr {$y1 - $inset}]
-        paint_box psubdiffcont $x0 $y0 $x1 $y1
-        paint_box viali $x0 $y0 $x1 $y1
-    }
+    antler::magic::guard_ring $sides
 
     # frame joined to the ring across the whole of each side, so the emitter currents return in metal
     set frame [lindex $collector_ring 0]

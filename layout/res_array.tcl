@@ -3,6 +3,7 @@ source $root/lib/antler/design.tcl
 source $root/lib/antler/resarray.tcl
 source $root/lib/antler/magic.tcl
 source $root/design/res_array.tcl
+namespace import ::antler::magic::paint_box ::antler::magic::label_port
 
 # head pads of the generator's 2.85 um segment, from the body's end, in um
 set pad_half_width 1.405
@@ -18,17 +19,6 @@ set via_inset 0.06
 set channel_gap 0.6
 set guard_gap 1.0
 set guard_width 0.6
-
-proc paint_box {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc label_port {name layer index x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make $index
-}
 
 proc track_y {channel track reach} {
     global channel_gap track_pitch track_width
@@ -112,18 +102,7 @@ proc build {} {
         [list $out_left $in_top $out_right $out_top] \
         [list $out_left $out_bottom $in_left $out_top] \
         [list $in_right $out_bottom $out_right $out_top]]
-    foreach side $sides {
-        lassign $side x0 y0 x1 y1
-        paint_box psubdiff $x0 $y0 $x1 $y1
-        paint_box locali $x0 $y0 $x1 $y1
-        paint_box metal1 $x0 $y0 $x1 $y1
-    }
-    set inset 0.165
-    foreach side $sides {
-        lassign $side x0 y0 x1 y1
-        paint_box psubdiffcont [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-        paint_box viali [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-    }
+    antler::magic::guard_ring $sides
 
     # both heads of each dummy tied to the ring's nearer side on metal1
     foreach segment $slots {

@@ -21,3 +21,35 @@ proc ::antler::magic::drc_errors {} {
     }
     return [list $total $reasons]
 }
+
+proc ::antler::magic::paint_box {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc ::antler::magic::label_port {name layer index x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    port make $index
+}
+
+# p-tap on diffusion, local interconnect and metal1 over each side, contacted along its length
+proc ::antler::magic::guard_ring {sides} {
+    set inset 0.165
+    foreach side $sides {
+        lassign $side x0 y0 x1 y1
+        foreach layer {psubdiff locali metal1} {
+            paint_box $layer $x0 $y0 $x1 $y1
+        }
+    }
+    foreach side $sides {
+        lassign $side x0 y0 x1 y1
+        foreach layer {psubdiffcont viali} {
+            paint_box $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+        }
+    }
+}
+
+namespace eval ::antler::magic {
+    namespace export paint_box label_port
+}

@@ -80,7 +80,7 @@ proc ::antler::resarray::centroid {slots} {
     return [expr {$sum / $weight}]
 }
 
-proc ::antler::resarray::pick {slots resistor {first 1} {last 1000000}} {
+proc ::antler::resarray::pick {slots resistor {first 1} {last Inf}} {
     set picked {}
     foreach segment $slots {
         if {[dict get $segment resistor] eq $resistor && [dict get $segment index] >= $first
@@ -121,13 +121,13 @@ proc ::antler::resarray::check {slots tap limits} {
     set centre [expr {([dict get [lindex $slots 0] x] + [dict get [lindex $slots end] x]) / 2.0}]
     set offsets {}
     foreach {name resistor first last limit} [list \
-            r1 r1 1 1000000 [dict get $limits whole] \
-            r2a r2a 1 1000000 [dict get $limits whole] \
-            r2b r2b 1 1000000 [dict get $limits whole] \
+            r1 r1 1 Inf [dict get $limits whole] \
+            r2a r2a 1 Inf [dict get $limits whole] \
+            r2b r2b 1 Inf [dict get $limits whole] \
             r2a_upper r2a 1 $tap [dict get $limits part] \
-            r2a_lower r2a [expr {$tap + 1}] 1000000 [dict get $limits part] \
+            r2a_lower r2a [expr {$tap + 1}] Inf [dict get $limits part] \
             r2b_upper r2b 1 $tap [dict get $limits part] \
-            r2b_lower r2b [expr {$tap + 1}] 1000000 [dict get $limits part]] {
+            r2b_lower r2b [expr {$tap + 1}] Inf [dict get $limits part]] {
         set offset [expr {[centroid [pick $slots $resistor $first $last]] - $centre}]
         if {abs($offset) > $limit} {
             error [format "resistor array: the centroid of %s is %.4f um from the row's centre, over %s um" \

@@ -8,7 +8,7 @@ NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
-RPM = (66, 13)
+POLYRES = (66, 13)
 LICON = (66, 44)
 LI1 = (67, 20)
 MCON = (67, 44)
@@ -167,7 +167,7 @@ def row(cell, case):
             continue
         x = ROW_X + index * SEGMENT_STEP
         paint(cell, POLY, x, 0, x + width, length)
-        paint(cell, RPM, x, HEAD, x + width, length - HEAD)
+        paint(cell, POLYRES, x, HEAD, x + width, length - HEAD)
         for y in (0, length - HEAD):
             paint(cell, LI1, x, y + 0.1, x + width, y + HEAD - 0.1)
             paint(cell, MET1, x, y + 0.1, x + width, y + HEAD - 0.1)

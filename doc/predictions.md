@@ -55,7 +55,7 @@ A sigma from 40 samples has a relative standard error of about 11%, so the limit
 
 ## The drawn resistor array
 
-`make ratio` runs `benches/res_ratio.sp` through the project's ngspice runner on the extracted `res_array`, with wire resistance, at tt and 27 C. It holds vref, va, vb and ve2 at the levels that the equations give for the core at that point, reads the three resistances from the source currents, and compares them with the sizing's predictions, heads included. The table goes to `build/report/ratio_res_array.md`, and the step fails on any difference over its limit or on a missing figure.
+`make ratio` runs `benches/res_ratio.sp` through the project's ngspice runner on the extracted `res_array`, with wire resistance, at tt and 27 C. It holds vref, va, vb and ve2 at the levels that the equations give for the core at that point, reads the three resistances from the source currents, and compares them with the sizing's predictions, heads included. The table goes to `build/report/ratio_res_array.md`, and the step fails on any difference over its limit or on a missing figure. The figures below are from `make ratio` in `.ci/run` on a clean clone on 2026-12-25.
 
 | Check | Value | Reference | Difference | Limit |
 |---|---|---|---|---|
