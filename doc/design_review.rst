@@ -313,7 +313,7 @@ These were found while the characterisation, the sizing and the resistor array w
      - Magic wrote the resistor segments without their urpm layer, and the kit's extraction read them as res_generic_po.
      - In the first build of ``res_array`` the layout script counted DRC errors in the full rules before ``gds write``. The GDS then held urpm only in 80 nm slivers between segments, and ``signoff extract`` found 9 res_generic_po in the layout against 5 res_xhigh_po in the schematic. A short Magic script showed the same on three segments, with urpm present when the GDS was written before the check and absent after it.
      - high
-     - ``layout/res_array.tcl`` writes the GDS and saves the cell before it counts DRC errors. The layout check finds a segment only where urpm covers its poly, so a GDS without urpm stops it with no resistor segment.
+     - ``::antler::magic::finish``, which both layout scripts call, writes the GDS and saves the cell before it counts DRC errors. The layout check finds a segment only where urpm covers its poly, so a GDS without urpm stops it with no resistor segment.
      - signoff's lvs on ``res_array`` in every ``signoff run``, and ``make layout-check``, which counts 42 segments.
      - fixed
    * - C5

@@ -183,19 +183,7 @@ proc build {} {
     # vss on the left side, where no emitter column passes over it
     label_port vss metal1 $index $lo [expr {$height / 2.0 - 1.0}] $in [expr {$height / 2.0 + 1.0}]
 
-    lassign [antler::magic::drc_errors] errors reasons
-    foreach {why count} $reasons {
-        puts "pnp_array layout: $count x $why"
-    }
-
-    # save names the cell after its path, so write from inside each folder
-    file mkdir $root/build/mag $root/build/gds
-    cd $root/build/gds
-    gds write pnp_array
-    cd $root/build/mag
-    save pnp_array
-    cd $root
-    return $errors
+    return [antler::magic::finish $root pnp_array]
 }
 
 if {[catch {build} result]} {

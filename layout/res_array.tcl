@@ -137,21 +137,7 @@ proc build {} {
     dict for {name offset} $offsets {
         puts [format "res_array layout: centroid of %s %+.4f um" $name $offset]
     }
-    # write before the drc count, since after a check in the full rules Magic writes the
-    # segments without their urpm layer, and the kit's extraction then finds res_generic_po.
-    # save names the cell after its path, so write from inside each folder
-    file mkdir $root/build/mag $root/build/gds
-    cd $root/build/gds
-    gds write res_array
-    cd $root/build/mag
-    save res_array
-    cd $root
-
-    lassign [antler::magic::drc_errors] errors reasons
-    foreach {why count} $reasons {
-        puts "res_array layout: $count x $why"
-    }
-    return $errors
+    return [antler::magic::finish $root res_array]
 }
 
 if {[catch {build} result]} {

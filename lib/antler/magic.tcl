@@ -50,6 +50,26 @@ proc ::antler::magic::guard_ring {sides} {
     }
 }
 
+# the loaded cell as build/gds/NAME.gds and build/mag/NAME.mag, and its errors in the full rules.
+# The cell is written before the check, since after a check in the full rules Magic writes
+# generated device cells without some of their layers (urpm of res_xhigh_po, review row C4)
+proc ::antler::magic::finish {root name} {
+    file mkdir [file join $root build mag] [file join $root build gds]
+
+    # save names the cell after its path, so write from inside each folder
+    cd [file join $root build gds]
+    gds write $name
+    cd [file join $root build mag]
+    save $name
+    cd $root
+
+    lassign [drc_errors] errors reasons
+    foreach {why count} $reasons {
+        puts "$name layout: $count x $why"
+    }
+    return $errors
+}
+
 namespace eval ::antler::magic {
     namespace export paint_box label_port
 }

@@ -51,7 +51,7 @@ A p-tap guard ring 0.6 um wide surrounds the row and both channels, 1 um outside
 
 The cell's area with its ring, in the table below, is over the 4,000 um2 that the architecture's area budget gives the resistor array (review row C5).
 
-Magic has to write the GDS before the build's DRC count. After a check in the full rules, Magic writes the generator's segments without their urpm layer, and the kit's extraction then reads them as res_generic_po (review row C4).
+Both layout scripts write the GDS before the build's DRC count. After a check in the full rules, Magic writes the generator's segments without their urpm layer, and the kit's extraction then reads them as res_generic_po (review row C4).
 
 ## Checks
 
