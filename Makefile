@@ -36,23 +36,17 @@ layout: $(foreach cell,$(LAYOUTS),build/gds/$(cell).gds)
 
 netlist: $(foreach cell,$(LAYOUTS),build/cells/$(cell).spice)
 
-build/gds/pnp_array.gds: layout/pnp_array.tcl design/pnp_array.tcl $(LIB)
+build/gds/%.gds: layout/%.tcl $(LIB)
 	@mkdir -p build/log
-	$(MAGIC) layout/pnp_array.tcl </dev/null >build/log/pnp_array.magic.log 2>&1 || { tail -n 20 build/log/pnp_array.magic.log; exit 1; }
-	@grep "pnp_array layout:" build/log/pnp_array.magic.log
+	$(MAGIC) $< </dev/null >build/log/$*.magic.log 2>&1 || { tail -n 20 build/log/$*.magic.log; exit 1; }
+	@grep "$* layout:" build/log/$*.magic.log
 	@test -s $@
 
-build/gds/res_array.gds: layout/res_array.tcl design/res_array.tcl design/bandgap.sizes.tcl $(LIB)
-	@mkdir -p build/log
-	$(MAGIC) layout/res_array.tcl </dev/null >build/log/res_array.magic.log 2>&1 || { tail -n 20 build/log/res_array.magic.log; exit 1; }
-	@grep "res_array layout:" build/log/res_array.magic.log
-	@test -s $@
+build/cells/%.spice: cells/%.tcl $(LIB)
+	tclsh $< $@
 
-build/cells/pnp_array.spice: cells/pnp_array.tcl design/pnp_array.tcl $(LIB)
-	tclsh cells/pnp_array.tcl $@
-
-build/cells/res_array.spice: cells/res_array.tcl design/res_array.tcl design/bandgap.sizes.tcl $(LIB)
-	tclsh cells/res_array.tcl $@
+build/gds/pnp_array.gds build/cells/pnp_array.spice: design/pnp_array.tcl
+build/gds/res_array.gds build/cells/res_array.spice: design/res_array.tcl design/bandgap.sizes.tcl
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/bandgap.toml
 	signoff extract signoff/bandgap.toml $*

@@ -66,6 +66,6 @@ A sigma from 40 samples has a relative standard error of about 11%, so the limit
 | R2b / R1 against the target ratio | 9.43047 | 9.4310 | -0.006% | 0.1% |
 | one segment of R1 against the card | 10,766.4 ohm | 10,750.9 ohm | +0.145% | 1% |
 
-The bias is vref 1.2176 V, va and vb 0.7039 V and ve2 0.6495 V. The hand value of a segment is s l + h from the card's sheet and head equations at 14.96 um, with s and h as in the first table, and the measured one is half of R1. The resistances sit about 0.13% above the prediction, which is the wiring, contacts and vias that the extraction adds, about 15 ohm for each segment. With wire resistance left out, the same bench gave R1 within 0.009% of its prediction.
+The bias is vref 1.2176 V, va and vb 0.7039 V and ve2 0.6495 V. The hand value of a segment is s l + h from the card's sheet and head equations at 14.96 um, with s and h as in the first table, and the measured one is half of R1. The resistances sit about 0.13% above the prediction, which is the wiring, contacts and vias that the extraction adds, about 15 ohm for each segment. An earlier extraction of the cell without wire resistance, made with `signoff extract` before `parasitics = "rc"` was set, gave R1 within 0.009% of its prediction in the same bench.
 
 A copy of the committed netlist with R2a's trim segment 0.3 um short, `tests/cases/res_array_short_trim.spice`, fails the R2a ratio at -0.120% and passes the other five checks, in `tests/cli.test`.
