@@ -14,7 +14,7 @@ MAKEFLAGS += -j$(shell nproc)
 
 LAYOUTS = pnp_array res_array
 
-.PHONY: all characterise size predictions layout netlist test unit net-check layout-check dveb ratio signoff body-tc clean
+.PHONY: all characterise size predictions layout netlist test unit net-check layout-check dveb ratio signoff clean
 
 all: characterise size layout netlist
 
@@ -36,9 +36,13 @@ layout: $(foreach cell,$(LAYOUTS),build/gds/$(cell).gds)
 
 netlist: $(foreach cell,$(LAYOUTS),build/cells/$(cell).spice)
 
+# a failed build leaves no layout behind, neither the last good one nor one written before it failed
+.DELETE_ON_ERROR:
+
 build/gds/%.gds: layout/%.tcl $(LIB)
 	@mkdir -p build/log
-	$(MAGIC) $< </dev/null >build/log/$*.magic.log 2>&1 || { tail -n 20 build/log/$*.magic.log; exit 1; }
+	@rm -f $@ build/mag/$*.mag
+	$(MAGIC) $< </dev/null >build/log/$*.magic.log 2>&1 || { tail -n 20 build/log/$*.magic.log; rm -f build/mag/$*.mag; exit 1; }
 	@grep "$* layout:" build/log/$*.magic.log
 	@test -s $@
 
@@ -54,10 +58,14 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/bandgap.toml
 unit:
 	tclsh tests/all.tcl
 
-net-check: build/gds/pnp_array.gds
-	$(PYTHON) layout/net_check.py build/gds/pnp_array.gds pnp_array vss
-
 # every built layout, each checked even after one fails
+net-check: layout
+	@status=0; \
+	for cell in $(LAYOUTS); do \
+		$(PYTHON) layout/net_check.py build/gds/$$cell.gds $$cell vss || status=1; \
+	done; \
+	exit $$status
+
 layout-check: layout
 	@status=0; \
 	for cell in $(LAYOUTS); do \
@@ -85,11 +93,6 @@ test: all
 	$(MAKE) --no-print-directory ratio || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
-
-# planning run of second review case 1, outside the tests
-body-tc:
-	bin/antler sim char/body_tc.sp tc_9632_0 tc_9632_1 tc_9445_0 tc_9445_1 \
-		veb_cold_9632_0 veb_cold_9632_1 veb_hot_9632_0 veb_hot_9632_1
 
 clean:
 	rm -rf build

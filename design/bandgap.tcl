@@ -12,22 +12,28 @@ set res_lengths {2 5 10 20 40}
 set res_temps {-40 27 125}
 set res_check_temp 80
 
-# the top of each swept resistor sits near the core's resistor levels, since the
-# kit's body resistance depends on the voltage to the substrate
+# the foot of each swept resistor sits at a level within the core's resistor nodes, since the
+# kit's body resistance depends on the foot's voltage to the substrate. the other levels, on
+# segments of res_level_length, give that dependence, which the equations apply at each foot
 set res_level 0.9
+set res_levels {0.5 0.9 1.3}
+set res_level_length 20
 
-# the equations hold the fits to these residuals, or the step fails
-set pnp_fit_residual_max 20e-6
+# the equations hold the fits to these residuals, or the step fails.
+# a microvolt of delta VEB is about ten at vref
+set pnp_fit_residual_max 3e-6
 set res_fit_residual_max 2e-3
 
 # the card's res_xhigh_po body coefficient, which ngspice 45 does not apply (second review case 1):
 # tc1 = -1.47e-3 - 5e-7 * rsheet, tc2 = 2.7e-6, about 25 C.
-# rsheet is the measured sheet times the card's effective width, w - 0.056 um
+# rsheet is the measured sheet times the card's effective width, w - 0.056 um. the coefficient acts
+# on the body's effective length, l - 0.0592 um, and the fit's heads hold the rest
 set body_tc1_base -1.47e-3
 set body_tc1_per_ohm -5e-7
 set body_tc2 2.7e-6
 set body_tnom 25
 set res_width_offset 0.056
+set res_length_offset 0.0592
 
 # mismatch of one segment, from the card's sw_mm_ parameters:
 # body sigma 0.0464 / sqrt(w l), head pair sigma 0.063 / sqrt(w), w and l in um
@@ -53,10 +59,10 @@ set length_grid 0.01
 # checks of the fits and the sizes against the card and against ngspice
 set hand_sheet_pct 0.5
 set hand_head_pct 1.0
+set hand_voltage_pct 10.0
 set hand_xti_pct 15.0
-set predict_corners {tt ss_cold ff_hot sf fs}
 set predict_vref_pct 0.3
-set predict_tc_ppm 2.0
+set predict_tc_ppm 0.3
 set predict_current_pct 1.0
 set predict_gain_pct 2.0
 set check_offset 1e-3

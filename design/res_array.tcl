@@ -4,9 +4,9 @@
 # the row's centre as well
 set res_order {
     d
-    a1 a2 b9 b10 a18 b11 b8 a17 b7 a16 b12 a15 b13 a3 b6 a4 a14 b19 b5
+    a1 a2 b9 b10 a18 b11 b8 a17 b7 a16 a15 b12 b13 a3 b6 a4 b19 a14 b5
     r1 r2
-    a5 a19 b14 b4 a6 b3 a13 b15 a12 b16 a7 b17 a8 a11 b18 a10 a9 b2 b1
+    a5 b14 a19 b4 a6 b3 a13 a12 b15 b16 a7 b17 a8 a11 b18 a10 a9 b2 b1
     d
 }
 

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds one row for each finding against the design: the design review of the architecture (DR1 to DR15), its second review (SR1 to SR3), the review of the built stage 1 (R1 to R9), and the findings of stages 2 and 3 (C1 to C5). Each row gives the failing case, the severity, the fix or the reason for none, the test or run that covers the finding, and its state. A finding stays open until the named test or run exists and passes, and an open finding is named on the pending list ``signoff/pending``.
+This table holds one row for each finding against the design: the design review of the architecture (DR1 to DR15), its second review (SR1 to SR3), the review of the built stage 1 (R1 to R9), the findings of stages 2 and 3 (C1 to C6), and the review of the first built parts (RV1 to RV9). Each row gives the failing case, the severity, the fix or the reason for none, the test or run that covers the finding, and its state. A finding stays open until the named test or run exists and passes, and an open finding is named on the pending list ``signoff/pending``.
 
 Severity
 --------
@@ -108,14 +108,14 @@ Design review
      - A 1 mV offset moved vref by 12.07 mV at R2/R1 = 10.
      - high
      - The offset budget uses the gain from offset to vref. The form 1 + R2/R1 + (R2/R1)·VT/(I·R2) is itself about 5% low, and C2 replaces it.
-     - ``::antler::bandgap::offset_gain``, tested by ``offset-gain-hand`` and ``vref-offset-gain`` in ``tests/bandgap.test``, and the ±1 mV runs of ``make predictions``, which gave 11.490 against 11.455. The input pair follows in stage 4.
+     - ``::antler::bandgap::offset_gain``, tested by ``offset-gain-hand`` and ``vref-offset-gain`` in ``tests/bandgap.test``, and the ±1 mV runs of ``make predictions``, which gave 11.496 against 11.460. The input pair follows in stage 4.
      - met in the sizing, open for the input pair under ``antler:offset-budget``
    * - DR12
      - The box-TC budget lines did not match the kit.
      - Curvature alone gives 17 to 18 ppm/C at tt, not 12, and the amplifier's drift had no line.
      - medium
      - The budget carries the measured lines, with the ratio within 0.1% of its target after SR1.
-     - ``antler size`` solves the ratio with the fitted curvature and draws it within 0.1%, 9.4311 against 9.4310. ``size-r2-tolerance-inside`` and ``size-r2-tolerance-past`` in ``tests/bandgap.test`` hold the trim segment to the tolerance. ``make ratio`` holds R2a / R1 and R2b / R1 of the extracted ``res_array`` within 0.1% of the target, -0.016% and -0.006% with wire resistance, and ``judge-ratio-just-past`` in ``tests/resarray.test`` and ``ratio-short-trim`` in ``tests/cli.test`` show that 0.1% past fails. C3 records that the worst corner is over the budget's 36 ppm/C line.
+     - ``antler size`` solves the ratio with the fitted curvature and draws it within 0.1%, 9.4363 against 9.4362. ``size-r2-tolerance-inside`` and ``size-r2-tolerance-past`` in ``tests/bandgap.test`` hold the trim segment to the tolerance. ``make ratio`` holds R2a / R1 and R2b / R1 of the extracted ``res_array`` within 0.1% of the target, -0.004% and +0.007% with wire resistance, and ``judge-ratio-just-past`` in ``tests/resarray.test`` and ``ratio-short-trim`` in ``tests/cli.test`` show that 0.1% past fails. C3 records the worst corner against the budget's line.
      - met for the ratio, see C3
    * - DR13
      - ngspice 45 drops the res_xhigh_po body temperature coefficient.
@@ -129,14 +129,14 @@ Design review
      - The kit's plain process corners use nominal resistance, so they miss the VEB shift of the locked ss and ff corners.
      - medium
      - The PNP is characterised at the seven locked corners with their res and cap settings.
-     - ``char/pnp.sp`` runs at all seven corners with their passive files swapped in, which ``models-ss-high`` and ``models-ff-low`` in ``tests/limits.test`` check. The planted fault ``corner_passives_nominal`` keeps the nominal files, and signoff's fault run finds the rebuilt sizes changed. IS at 27 C is 5.14e-18 A at ss and 7.11e-18 A at ff against 5.97e-18 A at tt.
+     - ``char/pnp.sp`` runs at all seven corners with their passive files swapped in, which ``models-ss-high`` and ``models-ff-low`` in ``tests/limits.test`` check. The planted fault ``corner_passives_nominal`` keeps the nominal files, and signoff's fault run finds the rebuilt sizes changed. IS at 27 C is 5.05e-18 A at ss and 6.99e-18 A at ff against 5.87e-18 A at tt.
      - met
    * - DR15
      - The supply budget was set at tt.
      - The branch current is about twice its tt value at ff_hot, which gives about 49 uA for the planned block.
      - high
      - The supply budget is allocated at ff_hot.
-     - ``antler size`` sets R1 so that both branches carry at most 10 uA at ff_hot in either resistor model, and gave 9.997 uA. ``size-r1-body`` in ``tests/bandgap.test`` checks that the body coefficient's lower resistance sets the length. The supply bench at every corner follows in stage 6.
+     - ``antler size`` sets R1 so that both branches carry at most 10 uA at ff_hot in either resistor model, and gave 9.992 uA. ``size-r1-body`` in ``tests/bandgap.test`` checks that the body coefficient's lower resistance sets the length. The supply bench at every corner follows in stage 6.
      - met in the sizing, open for the bench under ``bandgap:spec:supply_current*``
 
 Second review
@@ -158,7 +158,7 @@ Second review
      - At R2/R1 = 9.632, tuned as ngspice evaluates the kit, box TC is 18.4 ppm/C without the card's body coefficient and 63.5 ppm/C with it.
      - high
      - The ratio is the one whose larger box TC of the two resistor models is least over the seven corners, and the project's tc-body run holds the extracted core to 40 ppm/C with the coefficient.
-     - ``make body-tc`` runs ``char/body_tc.sp`` at tt and gave the figures in the table below it. ``antler size`` takes the ratio of least worst box TC over both models and seven corners, 9.4310, with 37.53 ppm/C at the worst corner. ``make ratio`` holds the drawn ratio of the extracted ``res_array`` within 0.1%. The tc-body run on the extracted core (stage 5) is not built.
+     - The planning deck ``char/body_tc.sp`` gave the figures in the table below it and was then removed, since it put the coefficient on the heads as well and ran at tt only (RV5). ``make predictions`` and ``antler size`` run ``char/core_ideal.sp`` with the coefficient on each segment's body at all seven corners. ``antler size`` takes the ratio of least worst box TC over both models and seven corners, 9.4362, with 37.63 ppm/C at the worst corner in the equations and 37.68 ppm/C in ngspice. ``make ratio`` holds the drawn ratio of the extracted ``res_array`` within 0.1%. The tc-body run on the extracted core (stage 5) is not built.
      - met in the sizing, open for the extracted core under ``antler:tc-body``
    * - SR2
      - The adjustable buffer cannot reach 0.8 V as planned.
@@ -304,10 +304,10 @@ These were found while the characterisation, the sizing and the resistor array w
      - fixed
    * - C3
      - The worst corner is over the box-TC budget's line for the two resistor models.
-     - The budget gives the minimax of the two models 36 ppm/C at the worst corner. The sizing predicts 37.53 ppm/C at sf with the body coefficient, and ngspice with an ideal amplifier gives 38.40 ppm/C at ss_cold. That leaves about 1.6 ppm/C for the amplifier's drift and extraction, against 2 ppm/C in the budget.
+     - The first budget gave the minimax of the two models 36 ppm/C at the worst corner. The first sizing predicted 37.53 ppm/C at sf with the body coefficient, where ngspice with an ideal amplifier gave 38.40 ppm/C at ss_cold. After RV5's repair the equations give 37.63 ppm/C and ngspice 37.68 ppm/C, both at sf with the body coefficient, against the revised budget line of 37.65 ppm/C.
      - medium
-     - None in the sizing, since no ratio lowers the worst corner further. The 1.6 ppm/C that is left is about 0.32 mV at vref over the range, or 28 uV at the amplifier's input with a gain of 11.5, so the amplifier stage has to hold its drift's spread under 28 uV rather than 35 uV.
-     - ``make predictions`` prints both figures at every run.
+     - None in the sizing, since no ratio lowers the worst corner further. The 2.32 ppm/C left is about 0.47 mV at vref over the range, or 41 uV at the amplifier's input with a gain of 11.46, for the amplifier's drift, the ratio's quantisation and extraction. The amplifier stage keeps the specification's 35 uV for its drift's spread.
+     - ``antler size`` prints both worst corners at every run, and ``make predictions`` holds the equations to ngspice.
      - open, ``bandgap:spec:tc*`` and ``antler:error-amplifier``
    * - C4
      - Magic wrote the resistor segments without their urpm layer, and the kit's extraction read them as res_generic_po.
@@ -323,3 +323,90 @@ These were found while the characterisation, the sizing and the resistor array w
      - None yet. The block's area is a stretch row of 20,000 um2, and the other lines of the budget sum to 13,400 um2, so the block can still meet it. Narrower tracks or fewer crossing links would shorten the channels.
      - ``signoff run`` reports ``res_array.area_um2``.
      - open, the stretch row ``area`` of the specification
+   * - C6
+     - An ngspice b source took a brace's sum without brackets.
+     - The first model 1 deck of the core wrote the card's coefficient as ``{-1.47e-3 + -5e-7 * sw_sky130_fd_pr__res_xhigh_po_rs} * (temper - 25)`` in a b source. ngspice put the brace's text in without brackets, so only the second term was scaled by the temperature, and the core gave 21.45 ppm/C at tt where the card gives about 34.
+     - high
+     - Every brace in a b source of the project stands in its own brackets.
+     - ``core-resistors-model-1-source`` in ``tests/checks.test`` reads the b source's brackets, and ``make predictions`` holds model 1 of the deck to the equations within 0.3 ppm/C.
+     - fixed
+
+Review of the first built parts
+-------------------------------
+
+The review probed the layout check with small changes to the layout scripts, the tool with small changes to its own code, and the sizing's TC with a second simulation. Each case below was written into the tests first and then repaired. The review did not hand over its list of code changes, so the cases of RV4 follow its description. A set of 36 small changes to a copy of ``lib/`` and 38 to the two layout checks, made for this repair, each failed at least one unit test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 22 7 22 17 10
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - RV1
+     - A guard ring was judged by its tap alone.
+     - A side of the resistor row's ring with metal1 cut by 1 um over whole tap, a side of the PNP ring drawn as bare tap, and a side without its contact rows passed the layout check, DRC and LVS.
+     - medium
+     - ``layout/layout_check.py`` reads each side's band on its own. Tap, li1 and metal1 may have no break across the band, and the licon and mcon rows may leave no stretch over 1 um.
+     - The planted faults ``res_guard_ring_metal_cut``, ``pnp_guard_ring_bare_tap`` and ``res_guard_ring_no_contacts`` pass signoff's drc and lvs and fail the layout check in signoff's fault run. ``res-ring-metal-cut``, ``res-ring-metal-step``, ``res-ring-notch``, ``res-ring-bare``, ``pnp-ring-bare``, ``pnp-ring-no-mcon``, ``res-ring-no-contacts`` and ``res-ring-contacts-in`` and ``-out`` in ``tests/layout_check.test`` draw rings whose four sides differ.
+     - fixed
+   * - RV2
+     - Dummies were found, not compared.
+     - An end dummy of the resistor row at half the active length, or 1.41 um wide beside 2.85 um segments, passed every check.
+     - medium
+     - Each dummy is compared with the most common active device of its array, in markers and implants, and in width and length within 0.01 um.
+     - The planted faults ``res_dummy_half_length`` and ``res_dummy_narrow``, and ``res-dummy-short``, ``res-dummy-narrow``, ``res-dummy-device``, ``res-dummy-long-in`` and ``-out``, ``res-dummy-wide-in`` and ``-out``, ``pnp-dummy-small`` and ``pnp-dummy-size-in`` and ``-out`` in ``tests/layout_check.test``.
+     - fixed
+   * - RV3
+     - Matching was read from the layout script, not from the GDS.
+     - R2a and R2b segments swapped in the script, and Q1 swapped with a Q2, were caught only by a test that reads the script's names. One Q2 with a via2 left out passed LVS. A dummy tied to a metal island with its own vss label passed every check but LVS.
+     - high
+     - The check finds Q1 and Q2 by the pin that each emitter reaches, and R1, R2a and R2b as the chains of segments between their pins. Q1 and the centroid of Q2 must lie within 0.05 um of the array's centre, and the length-weighted centroids of the three resistors within 0.05 um of each other. The licon, mcon, via and via2 on every core unit's emitter path must be equal. A tie to vss counts only where it reaches the top cell's vss pin through drawn shapes, and a second vss label on an island is a fault. ``make net-check`` runs on both arrays. The new rules found two Q2 units under the e1 column with no via2 of their own, 0 against 16, and every core unit now has 16. They also found R2a and R2b 0.066 um apart with the re-solved trim of RV5, and two pairs of the order were exchanged, which gives 0.022 um.
+     - The planted faults ``res_r2_segments_swapped`` (0.375 um apart), ``pnp_q1_swapped``, ``pnp_via2_left_out`` and ``res_dummy_vss_island``, the last also failing signoff's lvs. ``res-swapped``, ``res-centroid-in`` and ``-out``, ``res-taps-swapped``, ``pnp-q1-swapped``, ``pnp-q1-offset-in`` and ``-out``, ``pnp-q2-offset-in`` and ``-out``, ``pnp-via2-missing`` and ``res-dummy-island`` in ``tests/layout_check.test``, and ``labelled-island`` and ``built-row`` in ``tests/net_check.test``.
+     - fixed
+   * - RV4
+     - The sizing procedures had no unit test, and other small changes to the tool went unseen.
+     - 10 of 32 small changes to the tool survived ``make unit``, among them a swapped minimum and a changed rounding in the sizing and a crash exit of the layout check read as a pass. ``verdict NaN 40`` passed and ``worst {{a NaN} {b 50}}`` returned a. The PNP fit's residual limit had no case above zero, a zero layout grid and an empty SPICE title were accepted, the Magic DRC test read the log of an earlier build, and the resistor netlist test compared the writer with its own output. A failed Magic build left the last good GDS in ``build/gds/``.
+     - medium
+     - ``::antler::finite`` rejects NaN and Inf wherever a figure is judged or picked, and the runner fails on an empty title line. The residual limit is ``::antler::char::check_residual``. ``layout_check.py`` and ``net_check.py`` exit 2 on any exception, their imports included. The Makefile removes a cell's GDS before Magic runs and on its failure.
+     - ``size-narrowest``, ``size-budget-inside`` and ``-past``, ``size-width-flat``, ``size-width-tolerance``, ``size-width-feet``, ``size-width-passes-inside`` and ``-past``, ``size-r1-body-rising``, ``sigma-hand``, ``parts-hand``, ``core-hand``, ``report-verdict-past`` and ``-inside``, ``verdict-nan``, ``worst-nan``, ``worst-inf`` and ``grid-zero`` in ``tests/bandgap.test``. ``residual-inside``, ``residual-past`` and ``residual-fit`` in ``tests/char.test``. ``run-empty-title`` in ``tests/spice.test``. ``drc-build-log`` in ``tests/magic.test`` now builds the array itself. ``netlist-committed`` and ``netlist-committed-ratio`` in ``tests/resarray.test`` read the committed netlist's chains and ratio on their own. ``crash-import``, ``crash-extraction`` and ``crash-verdict`` in both layout check tests assert exit code 2. ``stale-before-write`` and ``stale-after-write`` in ``tests/layout.test``.
+     - fixed
+   * - RV5
+     - The equations' TC was off ngspice by about 1 ppm/C.
+     - At the drawn 9.4311 ngspice gave 38.40 ppm/C at ss without the body coefficient, where the report named 37.53 at sf. With the coefficient on the bodies only, ngspice was 0.6 to 1.15 ppm/C under the equations, and ``char/body_tc.sp`` put it on the heads too, at tt only.
+     - high
+     - Two causes, each measured by substituting ngspice's own resistances or VEB into the equations at tt. The PNP fit of three currents was up to 10 uV off ngspice between them, about 0.5 ppm/C, and the characterisation now sweeps nine currents with five more terms in the fit. The card sets the body's substrate factor from each segment's foot, which moves with temperature in the core, about 0.4 ppm/C, and the characterisation now measures the body's change per volt of the foot, which the equations apply at each segment's own foot. Model 1 acts on the body's effective length. The deck of the core adds the coefficient under each segment's body at every corner, and ``char/body_tc.sp`` is removed. The ratio is re-solved to 9.4362.
+     - ``make predictions`` runs the core at all seven corners in both models and holds box TC to the equations within 0.3 ppm/C. The largest difference is 0.16 ppm/C, at ff in model 1. ``measure-ngspice-tt`` in ``tests/bandgap.test`` holds it at tt in both models. ``build/report/sizing.md`` prints the worst corner of the equations, 37.63 ppm/C, and of ngspice, 37.68 ppm/C, both at sf in model 1.
+     - fixed
+   * - RV6
+     - Sensing middle taps breaks the vref sigma budget.
+     - With taps part-way up R2, a 1 mV input offset moved vref by 24.2 mV instead of 11.5 mV, and a 20-sample Monte Carlo of the resistors alone gave 15.9 mV of vref sigma against 3.2 mV sensing va and vb.
+     - high
+     - The amplifier senses va and vb, and the taps leave the resistor array with stage 4.
+     - None run here. The case is the review's.
+     - open, ``antler:error-amplifier``
+   * - RV7
+     - The emitter paths' wiring takes the TC margin.
+     - An unmatched 25 ohm of metal in series with Q2 took ss from 38.4 to 40.8 ppm/C in the review's run.
+     - high
+     - The block is extracted with wire resistance, the wiring of the two emitter paths is taken into the ratio, and the paths are matched within 5 ohm.
+     - None run here. The block is laid out in stage 5.
+     - open, ``antler:bandgap-layout``
+   * - RV8
+     - The kit's two libraries disagree on the resistor.
+     - The library under ``libs.tech/ngspice`` applies the body tc1 of -1.47e-3 and gives 17.9 ppm/C at tt, where the combined library gives 36.6.
+     - low
+     - None needed for the design, since that card lies between the two models. Every deck of the project loads the combined library through the one runner.
+     - ``models-kit`` in ``tests/spice.test`` finds the combined library.
+     - met
+   * - RV9
+     - A jump in the temperature sweep is judged by a wide window.
+     - A sweep that lost convergence jumped from 1.2175 V to 1.000 V at 50 C, which a window of 1.0 to 1.4 V does not flag.
+     - medium
+     - The tc bench compares every point with its neighbour and prints a failing figure on a jump of more than 1%.
+     - None run here. The bench follows in stage 5.
+     - open, ``bandgap:spec:tc*``

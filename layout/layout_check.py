@@ -1,12 +1,19 @@
 #!/usr/bin/env python3
 import sys
-import traceback
+from collections import Counter
+from fractions import Fraction
 
-import klayout.db as db
-
-# the sibling module is imported from the source tree, so keep its bytecode cache out of it
+# the sibling modules are imported from the source tree, so keep their bytecode cache out of it
 sys.dont_write_bytecode = True
-from net_check import CONTACTS, LAYERS, CannotRun, load, um  # noqa: E402
+from crash_exit import install  # noqa: E402
+
+USAGE = "usage: layout_check.py [--roles] GDS CELL NET"
+
+install("layout check")
+
+import klayout.db as db  # noqa: E402
+
+from net_check import CONTACTS, LAYERS, METALS, CannotRun, load, pin_net, um  # noqa: E402
 
 # device layers, GDS layer and datatype
 DEVICE_LAYERS = {
@@ -14,17 +21,41 @@ DEVICE_LAYERS = {
     "nwell": (64, 20),
     "poly": (66, 20),
     "polyres": (66, 13),
+}
+
+# implants and markers that tell one device of the kit from another
+MARKERS = {
+    "nwell": (64, 20),
+    "pnp": (82, 44),
+    "hvi": (75, 20),
+    "rpm": (86, 20),
     "urpm": (79, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
 }
 TERMINALS = ("emitter", "base", "collector")
+CUTS = ["licon", "mcon", "via", "via2", "via3", "via4"]
+NAMES = {"tap": "tap", "li1": "li1", "met1": "metal1"}
 
-# a row breaks where neighbours stand more than this many steps apart
+# pins of the core's devices: each emitter's pin, and each resistor's ends and tap
+EMITTERS = {"q1": "e1", "q2": "e2"}
+RESISTORS = [("R1", "vb", "ve2", None), ("R2a", "vref", "va", "ta"), ("R2b", "vref", "vb", "tb")]
+
+# limits in um: the spread of the centroids of R1, R2a and R2b along the row, the distance of Q1 and of
+# the centroid of Q2 from the PNP array's centre, a dummy's width and length against the active
+# devices', and the longest stretch of a guard ring side without a licon or an mcon
+CENTROID_SPREAD = 0.05
+CENTRE_OFFSET = 0.05
+DUMMY_SIZE = 0.01
+CONTACT_GAP = 1.0
+
+# limits in steps of the array: a row breaks where neighbours stand further apart than ROW_BREAK,
+# a position between neighbours further apart than EMPTY_POSITION is empty, and an open ring
+# belongs to the nearest array within RING_REACH
 ROW_BREAK = 4
-
-# an open ring belongs to the nearest array within this many steps of it
+EMPTY_POSITION = 1.5
 RING_REACH = 2
-
-USAGE = "usage: layout_check.py [--roles] GDS CELL NET"
 
 
 def region(layout, cell, spec):
@@ -49,16 +80,33 @@ def distance(first, second):
     return max(dx, dy)
 
 
-def smallest_step(positions, least):
+# the most common spacing of neighbours further apart than least, the smaller on a tie
+def common_step(positions, least):
     ordered = sorted(set(positions))
-    steps = [b - a for a, b in zip(ordered, ordered[1:]) if b - a > least]
-    return min(steps) if steps else None
+    steps = Counter(b - a for a, b in zip(ordered, ordered[1:]) if b - a > least)
+    if not steps:
+        return None
+    return min(steps, key=lambda step: (-steps[step], step))
+
+
+def centre(box):
+    return (Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2))
+
+
+def marker_names(names):
+    return " ".join(names) or "no marker"
+
+
+def most_common(values):
+    counts = Counter(values)
+    return max(counts, key=lambda value: (counts[value], value))
 
 
 class Extraction:
     def __init__(self, layout, cell, found, net_name):
         self.layout = layout
         self.cell = cell
+        self.found = found
 
         # resistor heads conduct, bodies do not, so each head keeps its own net
         heads = region(layout, cell, DEVICE_LAYERS["poly"]) - region(layout, cell, DEVICE_LAYERS["polyres"])
@@ -78,24 +126,21 @@ class Extraction:
         l2n.extract_netlist()
         self.l2n = l2n
 
-        # the named net, however often it is labelled
-        labelled = [port for port in found if port[0] == net_name]
-        if not labelled:
-            raise CannotRun(f"{cell.name} has no label {net_name} on metal")
-        self.nets = {}
-        for name, metal, point, _ in labelled:
-            net = l2n.probe_net(self.conductors[metal], point)
-            if net is None:
-                raise CannotRun(f"label {name} at {um(layout, db.Box(point, point))} is on no {metal}")
-            self.nets[net.cluster_id] = net
+        self.faults = []
+        self.pins = {}
+        self.net = self.pin(net_name)[0]
         self.net_shapes = {}
+
+    def pin(self, name):
+        if name not in self.pins:
+            net, metal, _, faults = pin_net(self.layout, self.cell, self.l2n, self.conductors, self.found, name)
+            self.faults += faults
+            self.pins[name] = (net, metal)
+        return self.pins[name]
 
     def on_net(self, part, conductor):
         if conductor not in self.net_shapes:
-            shapes = db.Region()
-            for net in self.nets.values():
-                shapes += self.l2n.shapes_of_net(net, self.conductors[conductor], True)
-            self.net_shapes[conductor] = shapes
+            self.net_shapes[conductor] = self.l2n.shapes_of_net(self.net, self.conductors[conductor], True)
         return covered(part, self.net_shapes[conductor])
 
     def probe(self, part, conductor):
@@ -103,11 +148,19 @@ class Extraction:
             return self.l2n.probe_net(self.conductors[conductor], inner_point(polygon))
         return None
 
+    def same(self, first, second):
+        return first is not None and second is not None and first.cluster_id == second.cluster_id
+
     def extent(self, net):
         box = db.Box()
         for conductor in self.conductors.values():
             box += self.l2n.shapes_of_net(net, conductor, True).bbox()
         return box
+
+    # cuts of one layer on a net whose centres lie in a box
+    def cuts(self, net, layer, box):
+        shapes = self.l2n.shapes_of_net(net, self.conductors[layer], True).merged()
+        return sum(1 for cut in shapes.each() if box.contains(cut.bbox().center()))
 
 
 class Unit:
@@ -116,17 +169,31 @@ class Unit:
         self.terminals = {"emitter": emitter, "base": base, "collector": collector}
         self.role = "dummy"
         self.emitter_net = None
+        self.pin_metal = None
+        self.device = ()
         self.slot = None
+
+    @property
+    def size(self):
+        box = self.terminals["emitter"].bbox()
+        return (box.width(), box.height())
 
 
 class Segment:
-    def __init__(self, outline, heads):
+    def __init__(self, outline, body, heads, device):
         self.outline = outline
+        self.body = body
         self.heads = heads
+        self.device = device
+        self.nets = []
 
     @property
     def centre_x(self):
         return self.outline.center().x
+
+    @property
+    def size(self):
+        return (self.body.width(), self.body.height())
 
 
 class Array:
@@ -154,17 +221,34 @@ class Checker:
             raise CannotRun(f"{cell_name} has no PNP unit and no resistor segment")
         self.pnp_arrays = self.group_units()
         self.rows = self.group_segments()
+        self.faults += self.matching() if self.segments else []
 
     def where(self, box):
         return um(self.layout, box)
 
+    def length(self, value):
+        return f"{float(value) * self.layout.dbu:.3f}"
+
+    def limit(self, value):
+        return round(value / self.layout.dbu)
+
     def shapes(self, name):
-        spec = DEVICE_LAYERS.get(name) or LAYERS[name]
+        spec = DEVICE_LAYERS.get(name) or MARKERS.get(name) or LAYERS[name]
         return region(self.layout, self.cell, spec)
 
-    # pnp units, one a marker
+    # the implants and markers over a device
+    def device(self, area):
+        return tuple(name for name in MARKERS if not (self.shapes(name) & area).is_empty())
+
+    def different(self, first, second):
+        return abs(first - second) > self.limit(DUMMY_SIZE)
+
+    # pnp units, one a marker, each Q1 or Q2 by the pin its emitter reaches
     def find_units(self):
         markers = self.shapes("pnp").merged()
+        if markers.is_empty():
+            return []
+        pins = {role: self.extraction.pin(name) for role, name in EMITTERS.items()}
         nwell = self.shapes("nwell")
         diff = self.shapes("diff")
         tap = self.shapes("tap").merged()
@@ -172,6 +256,7 @@ class Checker:
         for marker in markers.each():
             area = db.Region(marker)
             unit = Unit(marker.bbox(), diff & nwell & area, tap & nwell & area, (tap & area) - nwell)
+            unit.device = self.device(area)
             units.append(unit)
             for terminal in TERMINALS:
                 if unit.terminals[terminal].is_empty():
@@ -179,32 +264,41 @@ class Checker:
             emitter = unit.terminals["emitter"]
             if emitter.is_empty() or self.extraction.on_net(emitter, "diff"):
                 continue
+            net = self.extraction.probe(emitter, "diff")
+            for role, (pin, metal) in pins.items():
+                if self.extraction.same(net, pin):
+                    unit.role = role
+                    unit.emitter_net = net
+                    unit.pin_metal = metal
+            if unit.role != "dummy":
+                continue
 
             # an emitter shorted to its own base or collector, or whose net stays inside its own unit,
             # is a dummy that lost its tie
-            net = self.extraction.probe(emitter, "diff")
             if net is None or self.extraction.extent(net).inside(unit.marker):
                 continue
             shorted = False
             for terminal in ("base", "collector"):
                 other = self.extraction.probe(unit.terminals[terminal], "tap")
-                shorted = shorted or (other is not None and other.cluster_id == net.cluster_id)
+                shorted = shorted or self.extraction.same(other, net)
             if not shorted:
                 unit.role = "core"
-                unit.emitter_net = net.cluster_id
+                unit.emitter_net = net
+                self.faults.append(f"PNP unit at {self.where(unit.marker)} has its emitter on neither "
+                                   f"{EMITTERS['q1']}, {EMITTERS['q2']} nor {self.net_name}")
         return units
 
-    # res_xhigh_po segments, one a poly piece under both resistor markers
+    # res_xhigh_po segments, one a poly piece under the poly resistor marker
     def find_segments(self):
         polyres = self.shapes("polyres")
-        urpm = self.shapes("urpm")
         segments = []
         for piece in self.shapes("poly").merged().each():
             poly = db.Region(piece)
-            if (poly & polyres).is_empty() or (poly & urpm).is_empty():
+            body = poly & polyres
+            if body.is_empty():
                 continue
             heads = sorted((poly - polyres).merged().each(), key=lambda head: head.bbox().center().y)
-            segment = Segment(piece.bbox(), [db.Region(head) for head in heads])
+            segment = Segment(piece.bbox(), body.bbox(), [db.Region(head) for head in heads], self.device(body))
             if len(heads) != 2:
                 self.faults.append(f"resistor segment at {self.where(segment.outline)} "
                                    f"has {len(heads)} heads, not 2")
@@ -228,8 +322,8 @@ class Checker:
     def pnp_array(self, units):
         width = units[0].marker.width()
         height = units[0].marker.height()
-        step_x = smallest_step([unit.marker.left for unit in units], width // 2)
-        step_y = smallest_step([unit.marker.bottom for unit in units], height // 2)
+        step_x = common_step([unit.marker.left for unit in units], width // 2)
+        step_y = common_step([unit.marker.bottom for unit in units], height // 2)
         step_x = step_x or step_y or width
         step_y = step_y or step_x
         origin_x = min(unit.marker.left for unit in units)
@@ -240,7 +334,7 @@ class Checker:
             unit.slot = (round((unit.marker.bottom - origin_y) / step_y),
                          round((unit.marker.left - origin_x) / step_x))
             slots[unit.slot] = unit
-        core = {slot for slot, unit in slots.items() if unit.role == "core"}
+        core = {slot for slot, unit in slots.items() if unit.role != "dummy"}
         required = set()
         for row, col in core:
             for dr in (-1, 0, 1):
@@ -259,7 +353,9 @@ class Checker:
             return db.Box(x, y, x + width, y + height)
 
         frame = db.Box()
-        for slot in every:
+        for unit in units:
+            frame += unit.marker
+        for slot in required - set(slots):
             frame += slot_box(slot)
         array = Array("PNP array", units, frame, [unit.marker for unit in units], max(step_x, step_y))
         array.grid = (slots, every, top, left)
@@ -267,8 +363,9 @@ class Checker:
         for slot in sorted(required - set(slots), key=lambda slot: (-slot[0], slot[1])):
             array.faults.append(f"PNP array: dummy position row {top - slot[0]} col {slot[1] - left} "
                                 f"at {self.where(slot_box(slot))} is empty")
-        for unit in sorted(units, key=lambda unit: (-unit.marker.bottom, unit.marker.left)):
-            if unit.role == "core":
+        ordered = sorted(units, key=lambda unit: (-unit.marker.bottom, unit.marker.left))
+        for unit in ordered:
+            if unit.role != "dummy":
                 continue
             for terminal in TERMINALS:
                 part = unit.terminals[terminal]
@@ -276,7 +373,80 @@ class Checker:
                 if not part.is_empty() and not self.extraction.on_net(part, conductor):
                     array.faults.append(f"PNP array: dummy at {self.where(unit.marker)} has its {terminal} "
                                         f"not tied to {self.net_name} in metal")
+        array.faults += self.unit_dummies(ordered)
+        array.faults += self.unit_matching(ordered)
         return array
+
+    # every dummy the device and emitter size of the core units
+    def unit_dummies(self, units):
+        core = [unit for unit in units if unit.role != "dummy"]
+        if not core:
+            return []
+        faults = []
+        device = most_common(unit.device for unit in core)
+        size = most_common(unit.size for unit in core)
+        for unit in units:
+            if unit.role != "dummy" or unit.terminals["emitter"].is_empty():
+                continue
+            if unit.device != device:
+                faults.append(f"PNP array: dummy at {self.where(unit.marker)} is not the core units' device, "
+                              f"it has {marker_names(unit.device)} where they have {marker_names(device)}")
+            if any(self.different(own, other) for own, other in zip(unit.size, size)):
+                faults.append(f"PNP array: dummy at {self.where(unit.marker)} has an emitter of "
+                              f"{self.length(unit.size[0])} by {self.length(unit.size[1])} um, the core units "
+                              f"{self.length(size[0])} by {self.length(size[1])} um")
+        return faults
+
+    # one Q1 at the array's centre, the centroid of Q2 there too, and the same cuts on every emitter path
+    def unit_matching(self, units):
+        faults = []
+        q1 = [unit for unit in units if unit.role == "q1"]
+        q2 = [unit for unit in units if unit.role == "q2"]
+        if len(q1) != 1:
+            faults.append(f"PNP array: {len(q1)} units reach {EMITTERS['q1']}, not 1")
+        if not q2:
+            faults.append(f"PNP array: no unit reaches {EMITTERS['q2']}")
+        box = db.Box()
+        for unit in units:
+            box += unit.marker
+        middle = centre(box)
+        places = []
+        if len(q1) == 1:
+            places.append(("Q1", centre(q1[0].marker), self.where(q1[0].marker)))
+        if q2:
+            points = [centre(unit.marker) for unit in q2]
+            x = sum(point[0] for point in points) / len(points)
+            y = sum(point[1] for point in points) / len(points)
+            places.append(("the centroid of Q2", (x, y), self.point(x, y)))
+        for name, (x, y), place in places:
+            dx = x - middle[0]
+            dy = y - middle[1]
+            if dx * dx + dy * dy > self.limit(CENTRE_OFFSET) ** 2:
+                offset = (float(dx * dx + dy * dy)) ** 0.5
+                faults.append(f"PNP array: {name} at {place} is {self.length(offset)} um from the array's centre "
+                              f"at {self.point(*middle)}, over {CENTRE_OFFSET:.3f} um")
+
+        paths = {id(unit): self.emitter_path(unit) for unit in q1 + q2}
+        if paths:
+            usual = most_common(tuple(path.items()) for path in paths.values())
+            for unit in q1 + q2:
+                path = paths[id(unit)]
+                if tuple(path.items()) != usual:
+                    faults.append(f"PNP array: {unit.role.upper()} unit at {self.where(unit.marker)} reaches "
+                                  f"{EMITTERS[unit.role]} through {self.counts(path)}, "
+                                  f"where the other core units have {self.counts(dict(usual))}")
+        return faults
+
+    # contacts and vias on the unit's emitter net inside the unit, from the diffusion up to the pin's metal
+    def emitter_path(self, unit):
+        levels = CUTS[:METALS.index(unit.pin_metal) + 1]
+        return {cut: self.extraction.cuts(unit.emitter_net, cut, unit.marker) for cut in levels}
+
+    def counts(self, path):
+        return ", ".join(f"{count} {cut}" for cut, count in path.items())
+
+    def point(self, x, y):
+        return f"({float(x) * self.layout.dbu:.3f}, {float(y) * self.layout.dbu:.3f}) um"
 
     # rows: bodies level with each other, then split where the row breaks off
     def group_segments(self):
@@ -296,7 +466,7 @@ class Checker:
         for level in levels:
             level.sort(key=lambda segment: segment.centre_x)
             least = min(segment.outline.width() for segment in level)
-            step = smallest_step([segment.centre_x for segment in level], least // 2)
+            step = common_step([segment.centre_x for segment in level], least // 2)
             row = [level[0]]
             for segment in level[1:]:
                 if step is not None and segment.centre_x - row[-1].centre_x > ROW_BREAK * step:
@@ -309,7 +479,7 @@ class Checker:
 
     def resistor_row(self, segments):
         least = min(segment.outline.width() for segment in segments)
-        step = smallest_step([segment.centre_x for segment in segments], least // 2)
+        step = common_step([segment.centre_x for segment in segments], least // 2)
         frame = db.Box()
         for segment in segments:
             frame += segment.outline
@@ -319,12 +489,14 @@ class Checker:
         if step is not None:
             for first, second in zip(segments, segments[1:]):
                 spacing = second.centre_x - first.centre_x
-                if spacing <= 1.5 * step:
+                if spacing <= EMPTY_POSITION * step:
                     continue
                 for k in range(1, round(spacing / step)):
                     position = first.outline.moved(k * step, 0)
                     array.faults.append(f"resistor row: position at {self.where(position)} is empty")
 
+        dummies = [segment for segment in segments if len(segment.heads) == 2
+                   and all(self.extraction.on_net(head, "poly") for head in segment.heads)]
         ends = [("left", segments[0])]
         if len(segments) > 1:
             ends.append(("right", segments[-1]))
@@ -340,7 +512,93 @@ class Checker:
                 name, head = loose[0]
                 array.faults.append(f"resistor row: dummy at the {side} end has its {name} head not tied to "
                                     f"{self.net_name} in metal, head at {self.where(head.bbox())}")
+                dummies.append(segment)
+        array.faults += self.segment_dummies(segments, dummies)
         return array
+
+    # every dummy the device, width and length of the active segments
+    def segment_dummies(self, segments, dummies):
+        active = [segment for segment in segments if segment not in dummies]
+        if not active:
+            return []
+        faults = []
+        device = most_common(segment.device for segment in active)
+        width = most_common(segment.size[0] for segment in active)
+        length = most_common(segment.size[1] for segment in active)
+        for segment in dummies:
+            place = self.where(segment.outline)
+            if segment.device != device:
+                faults.append(f"resistor row: dummy at {place} is not the active segments' device, "
+                              f"it has {marker_names(segment.device)} where they have {marker_names(device)}")
+            if self.different(segment.size[0], width):
+                faults.append(f"resistor row: dummy at {place} is {self.length(segment.size[0])} um wide, "
+                              f"the active segments {self.length(width)} um")
+            if self.different(segment.size[1], length):
+                faults.append(f"resistor row: dummy at {place} is {self.length(segment.size[1])} um long, "
+                              f"the active segments {self.length(length)} um")
+        return faults
+
+    # each resistor the chain of segments between its two pins, its tap on that chain, and the
+    # length-weighted centroids of all three close together along the row
+    def matching(self):
+        faults = []
+        links = {}
+        for segment in self.segments:
+            if len(segment.heads) != 2:
+                continue
+            segment.nets = [self.extraction.probe(head, "poly") for head in segment.heads]
+            if any(net is None or self.extraction.same(net, self.extraction.net) for net in segment.nets):
+                continue
+            first, second = (net.cluster_id for net in segment.nets)
+            links.setdefault(first, []).append((segment, second))
+            links.setdefault(second, []).append((segment, first))
+
+        centroids = []
+        for name, start, end, tap in RESISTORS:
+            begin = self.extraction.pin(start)[0].cluster_id
+            finish = self.extraction.pin(end)[0].cluster_id
+            chain = self.chain(links, begin, finish)
+            if not chain:
+                faults.append(f"resistor row: no chain of segments joins {start} to {end} for {name}")
+                continue
+            if tap is not None:
+                inner = {net.cluster_id for segment in chain for net in segment.nets} - {begin, finish}
+                if self.extraction.pin(tap)[0].cluster_id not in inner:
+                    faults.append(f"resistor row: pin {tap} is not a tap part-way along {name}")
+            weight = sum(segment.size[1] for segment in chain)
+            moment = sum(segment.size[1] * Fraction(segment.body.left + segment.body.right, 2) for segment in chain)
+            centroids.append((name, moment / weight))
+
+        if len(centroids) == len(RESISTORS):
+            positions = [position for _, position in centroids]
+            spread = max(positions) - min(positions)
+            if spread > self.limit(CENTROID_SPREAD):
+                places = ", ".join(f"{name} at x = {self.length(position)}" for name, position in centroids)
+                faults.append(f"resistor row: the centroids of {', '.join(name for name, _ in centroids[:-1])} "
+                              f"and {centroids[-1][0]} lie {self.length(spread)} um apart, over "
+                              f"{CENTROID_SPREAD:.3f} um: {places} um")
+        return faults
+
+    # breadth first over the segments, from one pin's net to the other's
+    def chain(self, links, begin, finish):
+        if begin == finish:
+            return None
+        previous = {begin: None}
+        queue = [begin]
+        while queue and finish not in previous:
+            net = queue.pop(0)
+            for segment, other in links.get(net, []):
+                if other not in previous:
+                    previous[other] = (segment, net)
+                    queue.append(other)
+        if finish not in previous:
+            return None
+        chain = []
+        net = finish
+        while previous[net] is not None:
+            segment, net = previous[net]
+            chain.append(segment)
+        return chain
 
     # guard rings: p-tap outside every well and every pnp unit
     def find_rings(self):
@@ -376,78 +634,143 @@ class Checker:
                 arrays[min(reach)[1]].open.append(piece)
 
     def ring_faults(self, array):
-        faults = []
-        pieces = array.closed or array.open
-        if not pieces:
+        if not array.closed and not array.open:
             return [f"{array.kind} at {self.where(array.frame)} has no guard ring"]
-        if not array.closed:
-            faults += self.ring_gaps(array)
+        if array.closed:
+            pieces = [min(array.closed, key=lambda piece: piece.bbox().area())]
+        else:
+            pieces = array.open
+        ring = db.Region()
+        for piece in pieces:
+            ring.insert(piece)
+        ring.merge()
+
+        faults = []
+        band = self.ring_band(array, ring)
+        if band is None:
+            return [f"{array.kind}: guard ring at {self.where(ring.bbox())} does not surround the array"]
+        outer, inner = band
+        band = db.Region(outer) - db.Region(inner)
+        faults += self.ring_breaks(array, outer, inner, band)
+        if not array.closed and not any("not closed" in fault for fault in faults):
+            faults.append(f"{array.kind}: guard ring at {self.where(outer)} does not surround the array")
+        faults += self.contact_rows(array, outer, inner)
         for piece in pieces:
             if not self.extraction.on_net(db.Region(piece), "tap"):
                 faults.append(f"{array.kind}: guard ring at {self.where(piece.bbox())} "
                               f"is not joined to {self.net_name} in metal")
         return faults
 
-    # the ring's frame less the tap that covers it
-    def ring_gaps(self, array):
-        ring = db.Region()
-        for piece in array.open:
-            ring.insert(piece)
-        ring.merge()
-        outer = ring.bbox()
-
-        # ring width, from the inner edge nearest each side; edges run with the tap on their right
-        widths = []
-        for edge in ring.edges().each():
-            if edge.dx() == 0 and edge.dy() < 0 and edge.p1.x > outer.left:
-                widths.append(edge.p1.x - outer.left)
-            if edge.dx() == 0 and edge.dy() > 0 and edge.p1.x < outer.right:
-                widths.append(outer.right - edge.p1.x)
-            if edge.dy() == 0 and edge.dx() > 0 and edge.p1.y > outer.bottom:
-                widths.append(edge.p1.y - outer.bottom)
-            if edge.dy() == 0 and edge.dx() < 0 and edge.p1.y < outer.top:
-                widths.append(outer.top - edge.p1.y)
-        width = min(widths)
-
-        # a side left out with its corners moves the box edge inward, so place it where its opposite side is
+    # the ring's outer and inner box, each side from the tap beside the array. A side left out takes
+    # its outer edge from the sides that still reach past the array, or else from its opposite side,
+    # and its width from the opposite side, so that its gap is reported where it belongs
+    def ring_band(self, array, ring):
         frame = array.frame
-        tap = self.shapes("tap")
-        bands = {
-            "left": db.Box(outer.left, outer.bottom, outer.left + width, outer.top),
-            "right": db.Box(outer.right - width, outer.bottom, outer.right, outer.top),
-            "bottom": db.Box(outer.left, outer.bottom, outer.right, outer.bottom + width),
-            "top": db.Box(outer.left, outer.top - width, outer.right, outer.top),
-        }
-        clearances = {
-            "left": frame.left - outer.left,
-            "right": outer.right - frame.right,
-            "bottom": frame.bottom - outer.bottom,
-            "top": outer.top - frame.top,
-        }
-        present = {side: 2 * (db.Region(band) & tap).area() >= band.area() for side, band in bands.items()}
-        opposite = {"left": "right", "right": "left", "bottom": "top", "top": "bottom"}
-        placed = {}
-        for side in bands:
-            if present[side]:
-                placed[side] = clearances[side]
-            elif present[opposite[side]]:
-                placed[side] = clearances[opposite[side]]
-            else:
-                placed[side] = max([clearances[other] for other in bands if present[other]],
-                                   default=clearances[side])
-        outer = db.Box(frame.left - placed["left"], frame.bottom - placed["bottom"],
-                       frame.right + placed["right"], frame.top + placed["top"])
+        box = ring.bbox()
 
-        band = db.Region(outer) - db.Region(outer.enlarged(-width, -width))
-        gaps = (band - tap).merged()
-        if gaps.is_empty():
-            return [f"{array.kind}: guard ring at {self.where(outer)} does not surround the array"]
-        boxes = sorted((gap.bbox() for gap in gaps.each()), key=lambda box: (box.left, box.bottom))
-        return [f"{array.kind}: guard ring is not closed, gap at {self.where(box)}" for box in boxes]
+        # a strip is kept only where the ring reaches past the frame, since a box sorts its corners
+        strips = {
+            "left": (box.left < frame.left, db.Box(box.left, frame.bottom, frame.left, frame.top)),
+            "right": (box.right > frame.right, db.Box(frame.right, frame.bottom, box.right, frame.top)),
+            "bottom": (box.bottom < frame.bottom, db.Box(frame.left, box.bottom, frame.right, frame.bottom)),
+            "top": (box.top > frame.top, db.Box(frame.left, frame.top, frame.right, box.top)),
+        }
+        sides = {}
+        for side, (beyond, strip) in strips.items():
+            if not beyond:
+                continue
+            found = (ring & db.Region(strip)).bbox()
+            if found.empty():
+                continue
+            if side == "left":
+                sides[side] = (frame.left - found.left, found.right - found.left)
+            elif side == "right":
+                sides[side] = (found.right - frame.right, found.right - found.left)
+            elif side == "bottom":
+                sides[side] = (frame.bottom - found.bottom, found.top - found.bottom)
+            else:
+                sides[side] = (found.top - frame.top, found.top - found.bottom)
+
+        if not sides:
+            return None
+        opposite = {"left": "right", "right": "left", "bottom": "top", "top": "bottom"}
+        edges = {
+            "left": frame.left - box.left,
+            "right": box.right - frame.right,
+            "bottom": frame.bottom - box.bottom,
+            "top": box.top - frame.top,
+        }
+        for side, (beyond, _) in strips.items():
+            if side in sides:
+                continue
+            if opposite[side] in sides:
+                clearance, width = sides[opposite[side]]
+            else:
+                clearance = max(clearance for clearance, _ in sides.values())
+                width = min(width for _, width in sides.values())
+            sides[side] = (edges[side] if beyond else clearance, width)
+        outer = db.Box(frame.left - sides["left"][0], frame.bottom - sides["bottom"][0],
+                       frame.right + sides["right"][0], frame.top + sides["top"][0])
+        inner = db.Box(outer.left + sides["left"][1], outer.bottom + sides["bottom"][1],
+                       outer.right - sides["right"][1], outer.top - sides["top"][1])
+        return outer, inner
+
+    def side_of(self, box, inner):
+        if box.right <= inner.left:
+            return "left"
+        if box.left >= inner.right:
+            return "right"
+        if box.top <= inner.bottom:
+            return "bottom"
+        return "top"
+
+    # a break is a piece of the band without the layer that reaches from the ring's outer edge to its inner edge
+    def ring_breaks(self, array, outer, inner, band):
+        outer_edge = db.Region(outer) - db.Region(outer.enlarged(-1, -1))
+        inner_edge = db.Region(inner.enlarged(1, 1)) - db.Region(inner)
+        faults = []
+        for layer in ("tap", "li1", "met1"):
+            gaps = (band - self.shapes(layer)).merged()
+            crossing = gaps.overlapping(outer_edge).overlapping(inner_edge)
+            boxes = sorted((gap.bbox() for gap in crossing.each()), key=lambda box: (box.left, box.bottom))
+            for box in boxes:
+                if layer == "tap":
+                    faults.append(f"{array.kind}: guard ring is not closed, gap at {self.where(box)}")
+                else:
+                    faults.append(f"{array.kind}: guard ring {NAMES[layer]} is broken on its "
+                                  f"{self.side_of(box, inner)} side at {self.where(box)}")
+        return faults
+
+    # each side's licon and mcon rows, from one outer corner to the other
+    def contact_rows(self, array, outer, inner):
+        sides = {
+            "left": (db.Box(outer.left, outer.bottom, inner.left, outer.top), 1),
+            "right": (db.Box(inner.right, outer.bottom, outer.right, outer.top), 1),
+            "bottom": (db.Box(outer.left, outer.bottom, outer.right, inner.bottom), 0),
+            "top": (db.Box(outer.left, inner.top, outer.right, outer.top), 0),
+        }
+        faults = []
+        for layer in ("licon", "mcon"):
+            cuts = [cut.bbox() for cut in self.shapes(layer).merged().each()]
+            for side, (strip, axis) in sides.items():
+                spans = sorted((cut.bottom, cut.top) if axis else (cut.left, cut.right)
+                               for cut in cuts if strip.contains(cut.center()))
+                start, end = (strip.bottom, strip.top) if axis else (strip.left, strip.right)
+                reached = start
+                for low, high in spans + [(end, end)]:
+                    if low - reached > self.limit(CONTACT_GAP):
+                        if axis:
+                            stretch = db.Box(strip.left, reached, strip.right, low)
+                        else:
+                            stretch = db.Box(reached, strip.bottom, low, strip.top)
+                        faults.append(f"{array.kind}: guard ring has no {layer} for {self.length(low - reached)} um "
+                                      f"on its {side} side, at {self.where(stretch)}")
+                    reached = max(reached, high)
+        return faults
 
     def run(self):
         self.find_rings()
-        faults = list(self.faults)
+        faults = self.extraction.faults + self.faults
         for array in self.pnp_arrays + self.rows:
             faults += array.faults + self.ring_faults(array)
         return faults
@@ -456,27 +779,17 @@ class Checker:
     def roles(self):
         if not self.pnp_arrays:
             raise CannotRun(f"{self.cell.name} has no PNP unit")
+        letters = {"q1": "1", "q2": "2", "dummy": "d", "core": "x"}
         maps = []
         for array in self.pnp_arrays:
             slots, every, top, left = array.grid
-            counts = {}
-            for unit in array.members:
-                if unit.role == "core":
-                    counts[unit.emitter_net] = counts.get(unit.emitter_net, 0) + 1
             bottom = min(row for row, _ in every)
             right = max(col for _, col in every)
             lines = []
             for row in range(top, bottom - 1, -1):
-                letters = []
-                for col in range(left, right + 1):
-                    unit = slots.get((row, col))
-                    if unit is None:
-                        letters.append(".")
-                    elif unit.role != "core":
-                        letters.append("d")
-                    else:
-                        letters.append("1" if counts[unit.emitter_net] == 1 else "2")
-                lines.append(" ".join(letters))
+                line = [letters[slots[(row, col)].role] if (row, col) in slots else "."
+                        for col in range(left, right + 1)]
+                lines.append(" ".join(line))
             maps.append("\n".join(lines))
         return "\n\n".join(maps)
 
@@ -496,11 +809,6 @@ def main(arguments):
         faults = checker.run()
     except CannotRun as error:
         print(f"{cell_name} layout check: {error}", file=sys.stderr)
-        return 2
-    except Exception as error:
-        # an error in the check itself stops it as unable to run, so it never reads as a plain fail
-        traceback.print_exc()
-        print(f"{cell_name} layout check: cannot run: {error}", file=sys.stderr)
         return 2
 
     for fault in faults:

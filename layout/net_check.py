@@ -1,7 +1,14 @@
 #!/usr/bin/env python3
 import sys
 
-import klayout.db as db
+# the sibling module is imported from the source tree, so keep its bytecode cache out of it
+sys.dont_write_bytecode = True
+from crash_exit import install  # noqa: E402
+
+if __name__ == "__main__":
+    install("net check")
+
+import klayout.db as db  # noqa: E402
 
 # sky130 GDS layer and datatype, bottom of the stack first
 LAYERS = {
@@ -48,6 +55,10 @@ def um(layout, box):
     scale = layout.dbu
     return (f"({box.left * scale:.3f}, {box.bottom * scale:.3f}) to "
             f"({box.right * scale:.3f}, {box.top * scale:.3f}) um")
+
+
+def point_um(layout, point):
+    return f"({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f}) um"
 
 
 # labels drawn in the cell itself, each with the pin shapes under it
@@ -101,6 +112,27 @@ def extract(layout, cell):
     return l2n, regions
 
 
+# a net's pin is its label on drawn metal, the first over a pin shape if any is. Another label of the
+# name on a separate net joins nothing, so each is reported
+def pin_net(layout, cell, l2n, conductors, found, name):
+    labelled = [port for port in found if port[0] == name]
+    if not labelled:
+        raise CannotRun(f"{cell.name} has no label {name} on metal")
+    placed = []
+    for _, metal, point, pin in labelled:
+        net = l2n.probe_net(conductors[metal], point)
+        if net is None:
+            raise CannotRun(f"label {name} at {point_um(layout, point)} is on no {metal}")
+        placed.append((pin.is_empty(), metal, point, net))
+    _, metal, point, net = min(placed, key=lambda place: place[0])
+    faults = []
+    for _, other_metal, other_point, other in placed:
+        if other.cluster_id != net.cluster_id:
+            faults.append(f"{name} is labelled at {point_um(layout, other_point)} on {other_metal}, "
+                          f"on a net apart from the {name} pin at {point_um(layout, point)}")
+    return net, metal, point, faults
+
+
 def shapes(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
 
@@ -108,21 +140,8 @@ def shapes(layout, cell, name):
 def check(path, cell_name, net_name):
     layout, cell, found = load(path, cell_name)
     l2n, regions = extract(layout, cell)
-    faults = []
 
-    # the named net, one piece however often it is labelled
-    labelled = [port for port in found if port[0] == net_name]
-    if not labelled:
-        raise CannotRun(f"{cell_name} has no label {net_name} on metal")
-    nets = {}
-    for name, metal, point, _ in labelled:
-        net = l2n.probe_net(regions[metal], point)
-        if net is None:
-            raise CannotRun(f"label {name} at {um(layout, db.Box(point, point))} is on no {metal}")
-        nets[net.cluster_id] = net
-    if len(nets) > 1:
-        faults.append(f"{net_name} is labelled on {len(nets)} separate nets")
-    net = next(iter(nets.values()))
+    net, _, _, faults = pin_net(layout, cell, l2n, regions, found, net_name)
 
     # every tap reaches the net through contacts and metal, not through the substrate
     taps = shapes(layout, cell, "tap").merged()

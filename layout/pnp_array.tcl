@@ -11,6 +11,10 @@ set emitter {1.825 4.875}
 set guard_gap 1.0
 set guard_width 0.6
 set column_width 2.0
+set pad_reach 0.8
+set via2_side {0.95 1.75}
+set via2_half_height 0.8
+set via2_enclosure 0.065
 
 # the frame covers collector and base rings, so every vss terminal joins one metal1 mesh
 proc draw_frame {x y} {
@@ -37,23 +41,41 @@ proc draw_frame {x y} {
     }
 }
 
+# the pad reaches out over the base rings to the via2 arrays on both sides of the centre column
 proc draw_emitter_pad {x y} {
-    global emitter
+    global emitter pad_reach pnp_size
     lassign $emitter e0 e1
-    paint_box metal2 [expr {$x + $e0}] [expr {$y + $e0}] [expr {$x + $e1}] [expr {$y + $e1}]
+    paint_box metal2 [expr {$x + $pad_reach}] [expr {$y + $e0}] [expr {$x + $pnp_size - $pad_reach}] [expr {$y + $e1}]
     paint_box via1 [expr {$x + $e0 + 0.3}] [expr {$y + $e0 + 0.3}] [expr {$x + $e1 - 0.3}] [expr {$y + $e1 - 0.3}]
 }
 
+# two via2 arrays, mirror images about the unit's centre
+proc via2_sides {} {
+    global via2_side pnp_size
+    lassign $via2_side v0 v1
+    return [list $v0 $v1 [expr {$pnp_size - $v1}] [expr {$pnp_size - $v0}]]
+}
+
 proc draw_via2 {x y} {
-    global pnp_size
+    global pnp_size via2_half_height
     set centre [expr {$pnp_size / 2.0}]
-    paint_box via2 [expr {$x + $centre - 0.8}] [expr {$y + $centre - 0.8}] \
-        [expr {$x + $centre + 0.8}] [expr {$y + $centre + 0.8}]
+    foreach {v0 v1} [via2_sides] {
+        paint_box via2 [expr {$x + $v0}] [expr {$y + $centre - $via2_half_height}] \
+            [expr {$x + $v1}] [expr {$y + $centre + $via2_half_height}]
+    }
+}
+
+# metal3 over a unit's via2 arrays, from local x0 to x1
+proc draw_plate {x y x0 x1} {
+    global pnp_size via2_half_height via2_enclosure
+    set centre [expr {$pnp_size / 2.0}]
+    set half [expr {$via2_half_height + $via2_enclosure}]
+    paint_box metal3 [expr {$x + $x0}] [expr {$y + $centre - $half}] [expr {$x + $x1}] [expr {$y + $centre + $half}]
 }
 
 proc build {} {
     global root pnp_map pnp_pitch pnp_size pnp_ratio pnp_cell emitter
-    global guard_gap guard_width column_width collector_ring
+    global guard_gap guard_width column_width collector_ring via2_enclosure
 
     set units [antler::pnp::placement $pnp_map $pnp_pitch]
     set shape [antler::pnp::check $units $pnp_ratio]
@@ -97,19 +119,6 @@ proc build {} {
             dict set columns $col e2
         }
     }
-    set strapped {}
-    foreach unit $units {
-        dict with unit {}
-        if {$role eq "q1"} {
-            draw_via2 $x $y
-        } elseif {$role eq "q2"} {
-            if {[dict get $columns $col] eq "e2"} {
-                draw_via2 $x $y
-            } else {
-                lappend strapped $row
-            }
-        }
-    }
     set centre [expr {$pnp_size / 2.0}]
     set ports {}
     dict for {col net} $columns {
@@ -120,6 +129,38 @@ proc build {} {
         if {![dict exists $ports $net]} {
             dict set ports $net [list $x0 $x1]
         }
+    }
+
+    # every unit's via2 arrays, on one plate across the unit under a column of its own net. A Q2 under
+    # the e1 column has a plate on each side of it instead, each joined to its neighbour's in the row
+    set slots {}
+    foreach unit $units {
+        dict set slots [dict get $unit row],[dict get $unit col] [dict get $unit role]
+    }
+    lassign [via2_sides] v0 v1 v2 v3
+    set plate_x0 [expr {$v0 - $via2_enclosure}]
+    set plate_x1 [expr {$v3 + $via2_enclosure}]
+    set strapped {}
+    foreach unit $units {
+        dict with unit {}
+        if {$role eq "dummy"} {
+            continue
+        }
+        draw_via2 $x $y
+        if {$role eq "q1" || [dict get $columns $col] eq "e2"} {
+            draw_plate $x $y $plate_x0 $plate_x1
+            continue
+        }
+        foreach side {-1 1} {
+            set next [expr {$col + $side}]
+            if {![dict exists $slots $row,$next] || [dict get $slots $row,$next] ne "q2"
+                    || [dict get $columns $next] ne "e2"} {
+                error "pnp layout: $name under the e1 column has no Q2 of an e2 column beside it"
+            }
+        }
+        draw_plate $x $y [expr {$plate_x1 - $pnp_pitch}] [expr {$v1 + $via2_enclosure}]
+        draw_plate $x $y [expr {$v2 - $via2_enclosure}] [expr {$plate_x0 + $pnp_pitch}]
+        lappend strapped $row
     }
 
     # rows of Q2 joined on metal2, for the units under the e1 column

@@ -79,7 +79,7 @@ test ratio-missing-netlist {a missing netlist fails} -body {
     antler ratio [file join $cases nothere.spice]
 } -match glob -result {1 {antler ratio: netlist * cannot be read}}
 
-test ratio-short-trim {R2a with its trim 0.3 um short fails the ratio by 0.12% and passes the rest} -body {
+test ratio-short-trim {R2a with its trim 0.3 um short fails the ratio by just over 0.1% and passes the rest} -body {
     lassign [antler ratio [file join $cases res_array_short_trim.spice]] code output
     list $code [regexp -all -line {\| pass \|$} $output] \
         [regexp -line {^\| R2a / R1 against the target ratio \| .* \| -0.1[0-9]*% \| 0.10% \| fail \|$} $output]

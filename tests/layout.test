@@ -141,4 +141,45 @@ test drawn-no-units {a layout without the device cell fails} -body {
     antler::pnp::read_mag $built nosuchcell $pnp_pitch
 } -returnCodes error -match glob -result {pnp layout: * holds no nosuchcell}
 
+# make on a copy of the project whose layout script fails before or after it writes the layout
+proc broken_build {name from to} {
+    global root work
+    set copy [file join $work make_$name]
+    file delete -force $copy
+    file mkdir $copy
+    foreach item {Makefile bin lib design layout signoff} {
+        file copy [file join $root $item] $copy
+    }
+    set path [file join $copy layout pnp_array.tcl]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        error "broken build $name: '$from' is not in the layout script"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+
+    # the last good build, older than the script
+    foreach folder {gds mag} extension {gds mag} {
+        file mkdir [file join $copy build $folder]
+        set stale [file join $copy build $folder pnp_array.$extension]
+        file copy [file join $root build $folder pnp_array.$extension] $stale
+        file mtime $stale [expr {[clock seconds] - 3600}]
+    }
+    set status [catch {exec make -C $copy build/gds/pnp_array.gds 2>@1} output]
+    return [list $status [file exists [file join $copy build gds pnp_array.gds]] \
+        [file exists [file join $copy build mag pnp_array.mag]]]
+}
+
+test stale-before-write {a build that fails before writing leaves no layout of the last good build} -body {
+    broken_build before "    drc off\n" "    error \"planted before the write\"\n"
+} -result {1 0 0}
+
+test stale-after-write {a build that fails after writing leaves no layout either} -body {
+    broken_build after "    return \[antler::magic::finish \$root pnp_array\]\n" \
+        "    antler::magic::finish \$root pnp_array\n    error \"planted after the write\"\n"
+} -result {1 0 0}
+
 cleanupTests

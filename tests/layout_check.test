@@ -18,99 +18,333 @@ proc layout_check {args} {
     run_command $python $script {*}$args
 }
 
+# the check run with an exception planted at one stage
+proc crash {stage args} {
+    global python script cases
+    run_command $python [file join $cases planted_crash.py] $stage $script {*}$args
+}
+
 # small layouts drawn at test time, each a PNP array and a resistor row in one cell
 file delete -force $work
 exec $python [file join $cases draw_layout_cases.py] $work \
-    whole pnp_corner pnp_edge pnp_emitter_cut pnp_frame_unjoined \
-    pnp_ring_step pnp_ring_side pnp_ring_unjoined \
-    res_left res_right res_gap res_head_cut res_ring_step no_label no_devices 2>@1
+    whole pnp_corner pnp_edge pnp_emitter_cut pnp_frame_unjoined pnp_ring_step pnp_ring_side \
+    pnp_ring_unjoined pnp_ring_bare pnp_ring_no_mcon pnp_via2_missing pnp_q1_swapped \
+    pnp_q1_offset_in pnp_q1_offset_out pnp_q2_offset_in pnp_q2_offset_out pnp_dummy_small \
+    pnp_dummy_size_in pnp_dummy_size_out res_left res_right res_gap res_head_cut res_ring_step \
+    res_ring_metal_cut res_ring_metal_step res_ring_bare res_ring_no_contacts \
+    res_ring_contacts_in res_ring_contacts_out res_reach_in res_reach_out res_dummy_short \
+    res_dummy_narrow res_dummy_device res_dummy_long_in res_dummy_long_out res_dummy_wide_in \
+    res_dummy_wide_out res_swapped res_centroid_in res_centroid_out res_break_in res_break_out \
+    res_spacing_in res_spacing_out res_dummy_island res_taps_swapped res_ring_notch no_label \
+    no_devices no_emitter_pin 2>@1
 
 proc drawn {name} {
     global work
     return [file join $work $name.gds]
 }
 
-set built [file join $root build gds pnp_array.gds]
 set planned [join [lmap line [split [string trim $pnp_map] \n] {string trim $line}] \n]
 
 test built-array {the built PNP array passes} -body {
-    layout_check $built pnp_array vss
+    layout_check [file join $root build gds pnp_array.gds] pnp_array vss
 } -result {0 {pnp_array layout check: 25 PNP units in 1 arrays, 0 resistor segments in 0 rows, 0 faults: pass}}
 
-test built-roles {the roles read from the built array's geometry are the design's map} -body {
-    layout_check --roles $built pnp_array vss
-} -result [list 0 $planned]
+test built-row {the built resistor row passes} -body {
+    layout_check [file join $root build gds res_array.gds] res_array vss
+} -result {0 {res_array layout check: 0 PNP units in 0 arrays, 42 resistor segments in 1 rows, 0 faults: pass}}
 
-test whole {a whole array and a whole row, each in its ring, pass} -body {
-    layout_check [drawn whole] block vss
-} -result {0 {block layout check: 25 PNP units in 1 arrays, 6 resistor segments in 1 rows, 0 faults: pass}}
+test built-roles {the roles read from the built array's emitter pins are the design's map} -body {
+    layout_check --roles [file join $root build gds pnp_array.gds] pnp_array vss
+} -result [list 0 $planned]
 
 test whole-roles {the drawn array's roles are the design's map} -body {
     layout_check --roles [drawn whole] block vss
 } -result [list 0 $planned]
 
+test swapped-roles {Q1 is the unit that reaches e1, wherever it stands} -body {
+    layout_check --roles [drawn pnp_q1_swapped] block vss
+} -result {0 {d d d d d
+d 2 1 2 d
+d 2 2 2 d
+d 2 2 2 d
+d d d d d}}
+
+test whole {a whole array and a whole row, each in a ring whose four sides differ, pass} -body {
+    layout_check [drawn whole] block vss
+} -result {0 {block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 0 faults: pass}}
+
 test pnp-corner {a dummy left out at a corner fails at its slot} -body {
     layout_check [drawn pnp_corner] block vss
-} -result {1 {block layout check: PNP array: dummy position row 0 col 0 at (0.135, 25.895) to (6.565, 32.325) um is empty
-block layout check: 24 PNP units in 1 arrays, 6 resistor segments in 1 rows, 1 faults: fail}}
+} -result {1 {block layout check: PNP array: dummy position row 0 col 0 at (0.200, 25.960) to (6.500, 32.260) um is empty
+block layout check: 24 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
 
 test pnp-edge {a dummy left out at an edge fails at its slot} -body {
     layout_check [drawn pnp_edge] block vss
-} -result {1 {block layout check: PNP array: dummy position row 2 col 4 at (25.895, 13.015) to (32.325, 19.445) um is empty
-block layout check: 24 PNP units in 1 arrays, 6 resistor segments in 1 rows, 1 faults: fail}}
+} -result {1 {block layout check: PNP array: dummy position row 2 col 4 at (25.960, 13.080) to (32.260, 19.380) um is empty
+block layout check: 24 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
 
 test pnp-emitter-cut {a dummy whose emitter tie is cut fails} -body {
     layout_check [drawn pnp_emitter_cut] block vss
-} -result {1 {block layout check: PNP array: dummy at (6.575, 25.895) to (13.005, 32.325) um has its emitter not tied to vss in metal
-block layout check: 25 PNP units in 1 arrays, 6 resistor segments in 1 rows, 1 faults: fail}}
+} -result {1 {block layout check: PNP array: dummy at (6.640, 25.960) to (12.940, 32.260) um has its emitter not tied to vss in metal
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
 
 test pnp-frame-unjoined {dummies shorted whole but off vss in metal fail at every terminal} -body {
     layout_check [drawn pnp_frame_unjoined] block vss
-} -match glob -result {1 {block layout check: PNP array: dummy at (0.135, 25.895) to (6.565, 32.325) um has its emitter not tied to vss in metal
-block layout check: PNP array: dummy at (0.135, 25.895) to (6.565, 32.325) um has its base not tied to vss in metal
-block layout check: PNP array: dummy at (0.135, 25.895) to (6.565, 32.325) um has its collector not tied to vss in metal
+} -match glob -result {1 {block layout check: PNP array: dummy at (0.200, 25.960) to (6.500, 32.260) um has its emitter not tied to vss in metal
+block layout check: PNP array: dummy at (0.200, 25.960) to (6.500, 32.260) um has its base not tied to vss in metal
+block layout check: PNP array: dummy at (0.200, 25.960) to (6.500, 32.260) um has its collector not tied to vss in metal
 *
-block layout check: 25 PNP units in 1 arrays, 6 resistor segments in 1 rows, 48 faults: fail}}
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 48 faults: fail}}
 
-test pnp-ring-step {a PNP ring cut by one 5 nm step fails at the cut} -body {
+test pnp-ring-step {a PNP ring whose tap is cut by one 5 nm step fails at the cut} -body {
     layout_check [drawn pnp_ring_step] block vss
 } -result {1 {block layout check: PNP array: guard ring is not closed, gap at (-1.600, 20.000) to (-1.000, 20.005) um
-block layout check: 25 PNP units in 1 arrays, 6 resistor segments in 1 rows, 1 faults: fail}}
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
 
 test pnp-ring-side {a PNP ring with its left side left out fails along that side} -body {
     layout_check [drawn pnp_ring_side] block vss
-} -result {1 {block layout check: PNP array: guard ring is not closed, gap at (-1.600, -1.000) to (-1.000, 33.460) um
-block layout check: 25 PNP units in 1 arrays, 6 resistor segments in 1 rows, 1 faults: fail}}
+} -result {1 {block layout check: PNP array: guard ring is not closed, gap at (-1.600, -1.100) to (-0.800, 33.760) um
+block layout check: PNP array: guard ring li1 is broken on its left side at (-1.600, -1.100) to (-0.800, 33.760) um
+block layout check: PNP array: guard ring has no licon for 35.490 um on its left side, at (-1.600, -1.365) to (-0.800, 34.125) um
+block layout check: PNP array: guard ring has no mcon for 35.490 um on its left side, at (-1.600, -1.365) to (-0.800, 34.125) um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 4 faults: fail}}
 
-test pnp-ring-unjoined {a ring that reaches vss only through its metal1, without contacts, fails} -body {
+test pnp-ring-unjoined {a ring without mcon, whose metal1 alone is on vss, fails} -body {
     layout_check [drawn pnp_ring_unjoined] block vss
-} -result {1 {block layout check: PNP array: guard ring at (-1.600, -1.600) to (34.060, 34.060) um is not joined to vss in metal
-block layout check: 25 PNP units in 1 arrays, 6 resistor segments in 1 rows, 1 faults: fail}}
+} -result {1 {block layout check: PNP array: guard ring has no mcon for 36.460 um on its left side, at (-1.600, -1.800) to (-1.000, 34.660) um
+block layout check: PNP array: guard ring has no mcon for 36.460 um on its right side, at (33.660, -1.800) to (34.460, 34.660) um
+block layout check: PNP array: guard ring has no mcon for 36.060 um on its bottom side, at (-1.600, -1.800) to (34.460, -1.100) um
+block layout check: PNP array: guard ring has no mcon for 36.060 um on its top side, at (-1.600, 33.760) to (34.460, 34.660) um
+block layout check: PNP array: guard ring at (-1.600, -1.800) to (34.460, 34.660) um is not joined to vss in metal
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 5 faults: fail}}
+
+test pnp-ring-bare {a PNP ring side of bare tap fails on its li1 and both contact rows} -body {
+    layout_check [drawn pnp_ring_bare] block vss
+} -result {1 {block layout check: PNP array: guard ring li1 is broken on its right side at (33.660, -1.100) to (34.460, 33.760) um
+block layout check: PNP array: guard ring has no licon for 35.490 um on its right side, at (33.660, -1.365) to (34.460, 34.125) um
+block layout check: PNP array: guard ring has no mcon for 35.490 um on its right side, at (33.660, -1.365) to (34.460, 34.125) um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 3 faults: fail}}
+
+test pnp-ring-no-mcon {a PNP ring side without its mcon row fails} -body {
+    layout_check [drawn pnp_ring_no_mcon] block vss
+} -result {1 {block layout check: PNP array: guard ring has no mcon for 35.190 um on its bottom side, at (-1.215, -1.800) to (33.975, -1.100) um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
+
+test pnp-via2-missing {a Q2 unit that reaches e2 without its via2 fails on its emitter path} -body {
+    layout_check [drawn pnp_via2_missing] block vss
+} -result {1 {block layout check: PNP array: Q2 unit at (6.640, 19.520) to (12.940, 25.820) um reaches e2 through 1 licon, 1 mcon, 1 via, 0 via2, where the other core units have 1 licon, 1 mcon, 1 via, 1 via2
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
+
+test pnp-q1-swapped {Q1 swapped with the Q2 above it fails at its place} -body {
+    layout_check [drawn pnp_q1_swapped] block vss
+} -result {1 {block layout check: PNP array: Q1 at (13.080, 19.520) to (19.380, 25.820) um is 6.440 um from the array's centre at (16.230, 16.230) um, over 0.050 um
+block layout check: PNP array: the centroid of Q2 at (16.230, 15.425) um is 0.805 um from the array's centre at (16.230, 16.230) um, over 0.050 um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 2 faults: fail}}
+
+test pnp-q1-offset-in {Q1 0.050 um from the array's centre passes} -body {
+    layout_check [drawn pnp_q1_offset_in] block vss
+} -result {0 {block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 0 faults: pass}}
+
+test pnp-q1-offset-out {Q1 0.055 um from the array's centre fails} -body {
+    layout_check [drawn pnp_q1_offset_out] block vss
+} -result {1 {block layout check: PNP array: Q1 at (13.135, 13.080) to (19.435, 19.380) um is 0.055 um from the array's centre at (16.230, 16.230) um, over 0.050 um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
+
+test pnp-q2-offset-in {the centroid of Q2 0.050 um from the array's centre passes} -body {
+    layout_check [drawn pnp_q2_offset_in] block vss
+} -result {0 {block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 0 faults: pass}}
+
+test pnp-q2-offset-out {the centroid of Q2 0.055 um from the array's centre fails} -body {
+    layout_check [drawn pnp_q2_offset_out] block vss
+} -result {1 {block layout check: PNP array: the centroid of Q2 at (16.285, 16.230) um is 0.055 um from the array's centre at (16.230, 16.230) um, over 0.050 um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
+
+test pnp-dummy-small {a dummy with a smaller emitter fails} -body {
+    layout_check [drawn pnp_dummy_small] block vss
+} -result {1 {block layout check: PNP array: dummy at (6.640, 25.960) to (12.940, 32.260) um has an emitter of 2.400 by 2.400 um, the core units 3.400 by 3.400 um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
+
+test pnp-dummy-size-in {a dummy emitter 0.010 um larger passes} -body {
+    layout_check [drawn pnp_dummy_size_in] block vss
+} -result {0 {block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 0 faults: pass}}
+
+test pnp-dummy-size-out {a dummy emitter 0.015 um larger fails} -body {
+    layout_check [drawn pnp_dummy_size_out] block vss
+} -result {1 {block layout check: PNP array: dummy at (6.640, 25.960) to (12.940, 32.260) um has an emitter of 3.415 by 3.415 um, the core units 3.400 by 3.400 um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
 
 test res-left {a row without its left dummy fails at its new end} -body {
     layout_check [drawn res_left] block vss
 } -result {1 {block layout check: resistor row: no dummy at the left end, the end segment at (48.000, 0.000) to (49.000, 12.000) um is not tied to vss
-block layout check: 25 PNP units in 1 arrays, 5 resistor segments in 1 rows, 1 faults: fail}}
+block layout check: 25 PNP units in 1 arrays, 7 resistor segments in 1 rows, 1 faults: fail}}
 
 test res-right {a row without its right dummy fails at its new end} -body {
     layout_check [drawn res_right] block vss
-} -result {1 {block layout check: resistor row: no dummy at the right end, the end segment at (57.000, 0.000) to (58.000, 12.000) um is not tied to vss
-block layout check: 25 PNP units in 1 arrays, 5 resistor segments in 1 rows, 1 faults: fail}}
+} -result {1 {block layout check: resistor row: no dummy at the right end, the end segment at (63.000, 0.000) to (64.000, 12.000) um is not tied to vss
+block layout check: 25 PNP units in 1 arrays, 7 resistor segments in 1 rows, 1 faults: fail}}
 
-test res-gap {a segment left out inside the row fails at its place} -body {
+test res-gap {a segment left out inside the row fails at its place and breaks R2b} -body {
     layout_check [drawn res_gap] block vss
-} -result {1 {block layout check: resistor row: position at (51.000, 0.000) to (52.000, 12.000) um is empty
-block layout check: 25 PNP units in 1 arrays, 5 resistor segments in 1 rows, 1 faults: fail}}
+} -result {1 {block layout check: resistor row: no chain of segments joins vref to vb for R2b
+block layout check: resistor row: position at (51.000, 0.000) to (52.000, 12.000) um is empty
+block layout check: 25 PNP units in 1 arrays, 7 resistor segments in 1 rows, 2 faults: fail}}
 
 test res-head-cut {an end dummy with one head untied fails at that head} -body {
     layout_check [drawn res_head_cut] block vss
 } -result {1 {block layout check: resistor row: dummy at the left end has its top head not tied to vss in metal, head at (45.000, 10.000) to (46.000, 12.000) um
-block layout check: 25 PNP units in 1 arrays, 6 resistor segments in 1 rows, 1 faults: fail}}
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
 
-test res-ring-step {a row ring cut by one 5 nm step fails at the cut} -body {
+test res-ring-step {a row ring whose tap is cut by one 5 nm step fails at the cut} -body {
     layout_check [drawn res_ring_step] block vss
-} -result {1 {block layout check: resistor row: guard ring is not closed, gap at (62.000, 6.000) to (62.600, 6.005) um
-block layout check: 25 PNP units in 1 arrays, 6 resistor segments in 1 rows, 1 faults: fail}}
+} -result {1 {block layout check: resistor row: guard ring is not closed, gap at (68.100, 6.000) to (68.800, 6.005) um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
+
+test res-ring-metal-cut {a row ring side with its metal1 cut by 1 um over whole tap fails} -body {
+    layout_check [drawn res_ring_metal_cut] block vss
+} -result {1 {block layout check: resistor row: guard ring metal1 is broken on its right side at (68.100, 6.000) to (68.800, 7.000) um
+block layout check: resistor row: guard ring has no mcon for 1.400 um on its right side, at (68.100, 5.800) to (68.800, 7.200) um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 2 faults: fail}}
+
+test res-ring-metal-step {a row ring side with its metal1 cut by one 5 nm step fails} -body {
+    layout_check [drawn res_ring_metal_step] block vss
+} -result {1 {block layout check: resistor row: guard ring metal1 is broken on its right side at (68.100, 6.000) to (68.800, 6.005) um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
+
+test res-ring-notch {a ring side with its metal1 notched to half width, still whole along it, passes} -body {
+    layout_check [drawn res_ring_notch] block vss
+} -result {0 {block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 0 faults: pass}}
+
+test res-ring-bare {a row ring side of bare tap fails on li1, metal1 and both contact rows} -body {
+    layout_check [drawn res_ring_bare] block vss
+} -result {1 {block layout check: resistor row: guard ring li1 is broken on its top side at (44.000, 16.400) to (68.100, 17.300) um
+block layout check: resistor row: guard ring metal1 is broken on its top side at (44.000, 16.400) to (68.100, 17.300) um
+block layout check: resistor row: guard ring has no licon for 24.580 um on its top side, at (43.785, 16.400) to (68.365, 17.300) um
+block layout check: resistor row: guard ring has no mcon for 24.580 um on its top side, at (43.785, 16.400) to (68.365, 17.300) um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 4 faults: fail}}
+
+test res-ring-no-contacts {a row ring side without licon and mcon fails on both rows} -body {
+    layout_check [drawn res_ring_no_contacts] block vss
+} -result {1 {block layout check: resistor row: guard ring has no licon for 21.380 um on its left side, at (43.400, -4.615) to (44.000, 16.765) um
+block layout check: resistor row: guard ring has no mcon for 21.380 um on its left side, at (43.400, -4.615) to (44.000, 16.765) um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 2 faults: fail}}
+
+test res-ring-contacts-in {a ring side with 1.000 um free of licon passes} -body {
+    layout_check [drawn res_ring_contacts_in] block vss
+} -result {0 {block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 0 faults: pass}}
+
+test res-ring-contacts-out {a ring side with 1.005 um free of licon fails} -body {
+    layout_check [drawn res_ring_contacts_out] block vss
+} -result {1 {block layout check: resistor row: guard ring has no licon for 1.005 um on its top side, at (55.000, 16.400) to (56.005, 17.300) um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
+
+test res-reach-in {a ring side 6.000 um out, two steps, belongs to the row and leaves its corners open} -body {
+    layout_check [drawn res_reach_in] block vss
+} -result {1 {block layout check: resistor row: no dummy at the right end, the end segment at (66.000, 0.000) to (67.000, 12.000) um is not tied to vss
+block layout check: resistor row: guard ring is not closed, gap at (68.100, -5.100) to (73.000, -4.300) um
+block layout check: resistor row: guard ring is not closed, gap at (68.100, 16.400) to (73.000, 17.300) um
+block layout check: resistor row: guard ring li1 is broken on its bottom side at (68.100, -5.100) to (73.000, -4.300) um
+block layout check: resistor row: guard ring li1 is broken on its top side at (68.100, 16.400) to (73.000, 17.300) um
+block layout check: resistor row: guard ring metal1 is broken on its bottom side at (68.100, -5.100) to (73.000, -4.300) um
+block layout check: resistor row: guard ring metal1 is broken on its top side at (68.100, 16.400) to (73.000, 17.300) um
+block layout check: resistor row: guard ring has no licon for 5.455 um on its bottom side, at (67.810, -5.100) to (73.265, -4.300) um
+block layout check: resistor row: guard ring has no licon for 5.455 um on its top side, at (67.810, 16.400) to (73.265, 17.300) um
+block layout check: resistor row: guard ring has no mcon for 5.455 um on its bottom side, at (67.810, -5.100) to (73.265, -4.300) um
+block layout check: resistor row: guard ring has no mcon for 5.455 um on its top side, at (67.810, 16.400) to (73.265, 17.300) um
+block layout check: resistor row: guard ring at (73.000, -5.100) to (73.700, 17.300) um is not joined to vss in metal
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 12 faults: fail}}
+
+test res-reach-out {a ring side 6.005 um out belongs to no array, so the row's right side is missing} -body {
+    layout_check [drawn res_reach_out] block vss
+} -result {1 {block layout check: resistor row: no dummy at the right end, the end segment at (66.000, 0.000) to (67.000, 12.000) um is not tied to vss
+block layout check: resistor row: guard ring is not closed, gap at (67.500, -4.300) to (68.100, 16.400) um
+block layout check: resistor row: guard ring li1 is broken on its right side at (67.500, -4.300) to (68.100, 16.400) um
+block layout check: resistor row: guard ring metal1 is broken on its right side at (67.500, -4.300) to (68.100, 0.100) um
+block layout check: resistor row: guard ring metal1 is broken on its right side at (67.500, 1.900) to (68.100, 10.100) um
+block layout check: resistor row: guard ring metal1 is broken on its right side at (67.500, 11.900) to (68.100, 16.400) um
+block layout check: resistor row: guard ring has no licon for 21.380 um on its right side, at (67.500, -4.615) to (68.100, 16.765) um
+block layout check: resistor row: guard ring has no mcon for 21.380 um on its right side, at (67.500, -4.615) to (68.100, 16.765) um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 8 faults: fail}}
+
+test res-dummy-short {an end dummy at a quarter of the active length fails} -body {
+    layout_check [drawn res_dummy_short] block vss
+} -result {1 {block layout check: resistor row: dummy at (45.000, 0.000) to (46.000, 6.000) um is 2.000 um long, the active segments 8.000 um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
+
+test res-dummy-narrow {an end dummy at half the active width fails} -body {
+    layout_check [drawn res_dummy_narrow] block vss
+} -result {1 {block layout check: resistor row: dummy at (45.000, 0.000) to (45.500, 12.000) um is 0.500 um wide, the active segments 1.000 um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
+
+test res-dummy-device {an end dummy without the active segments' urpm fails} -body {
+    layout_check [drawn res_dummy_device] block vss
+} -result {1 {block layout check: resistor row: dummy at (45.000, 0.000) to (46.000, 12.000) um is not the active segments' device, it has no marker where they have urpm
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
+
+test res-dummy-long-in {an end dummy 0.010 um longer passes} -body {
+    layout_check [drawn res_dummy_long_in] block vss
+} -result {0 {block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 0 faults: pass}}
+
+test res-dummy-long-out {an end dummy 0.015 um longer fails} -body {
+    layout_check [drawn res_dummy_long_out] block vss
+} -result {1 {block layout check: resistor row: dummy at (45.000, 0.000) to (46.000, 12.015) um is 8.015 um long, the active segments 8.000 um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
+
+test res-dummy-wide-in {an end dummy 0.010 um wider passes} -body {
+    layout_check [drawn res_dummy_wide_in] block vss
+} -result {0 {block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 0 faults: pass}}
+
+test res-dummy-wide-out {an end dummy 0.015 um wider fails} -body {
+    layout_check [drawn res_dummy_wide_out] block vss
+} -result {1 {block layout check: resistor row: dummy at (45.000, 0.000) to (46.015, 12.000) um is 1.015 um wide, the active segments 1.000 um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
+
+test res-swapped {R2a and R2b swapped in the row fail on their centroids} -body {
+    layout_check [drawn res_swapped] block vss
+} -result {1 {block layout check: resistor row: the centroids of R1, R2a and R2b lie 3.000 um apart, over 0.050 um: R1 at x = 56.000, R2a at x = 54.500, R2b at x = 57.500 um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
+
+test res-centroid-in {centroids 0.050 um apart pass} -body {
+    layout_check [drawn res_centroid_in] block vss
+} -result {0 {block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 0 faults: pass}}
+
+test res-centroid-out {centroids 0.055 um apart fail} -body {
+    layout_check [drawn res_centroid_out] block vss
+} -result {1 {block layout check: resistor row: the centroids of R1, R2a and R2b lie 0.055 um apart, over 0.050 um: R1 at x = 56.000, R2a at x = 56.055, R2b at x = 56.000 um
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
+
+test res-break-in {neighbours four steps apart stay one row with three empty positions} -body {
+    layout_check [drawn res_break_in] block vss
+} -result {1 {block layout check: resistor row: position at (57.000, 0.000) to (58.000, 12.000) um is empty
+block layout check: resistor row: position at (60.000, 0.000) to (61.000, 12.000) um is empty
+block layout check: resistor row: position at (63.000, 0.000) to (64.000, 12.000) um is empty
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 3 faults: fail}}
+
+test res-break-out {neighbours 5 nm more than four steps apart split the row} -body {
+    layout_check [drawn res_break_out] block vss
+} -result {1 {block layout check: resistor row: no dummy at the right end, the end segment at (54.000, 0.000) to (55.000, 12.000) um is not tied to vss
+block layout check: resistor row: no dummy at the left end, the end segment at (66.005, 0.000) to (67.005, 12.000) um is not tied to vss
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 2 rows, 2 faults: fail}}
+
+test res-spacing-in {neighbours one and a half steps apart leave no empty position} -body {
+    layout_check [drawn res_spacing_in] block vss
+} -result {0 {block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 0 faults: pass}}
+
+test res-spacing-out {neighbours 5 nm more than one and a half steps apart leave one} -body {
+    layout_check [drawn res_spacing_out] block vss
+} -result {1 {block layout check: resistor row: position at (57.000, 0.000) to (58.000, 12.000) um is empty
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 1 faults: fail}}
+
+test res-dummy-island {a dummy tied to its own island with a second vss label fails on both} -body {
+    layout_check [drawn res_dummy_island] block vss
+} -result {1 {block layout check: vss is labelled at (67.450, 6.000) um on met1, on a net apart from the vss pin at (-1.300, 16.430) um
+block layout check: resistor row: no dummy at the right end, the end segment at (66.000, 0.000) to (67.000, 12.000) um is not tied to vss
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 2 faults: fail}}
+
+test res-taps-swapped {the pins ta and tb swapped each fail off their resistor} -body {
+    layout_check [drawn res_taps_swapped] block vss
+} -result {1 {block layout check: resistor row: pin ta is not a tap part-way along R2a
+block layout check: resistor row: pin tb is not a tap part-way along R2b
+block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 2 faults: fail}}
 
 # inputs that leave nothing to judge
 test no-label {a cell without the vss label cannot pass} -body {
@@ -120,6 +354,10 @@ test no-label {a cell without the vss label cannot pass} -body {
 test no-devices {a cell with a ring and no devices cannot pass} -body {
     layout_check [drawn no_devices] block vss
 } -result {2 {block layout check: block has no PNP unit and no resistor segment}}
+
+test no-emitter-pin {PNP units without the e1 label cannot be told apart} -body {
+    layout_check [drawn no_emitter_pin] block vss
+} -result {2 {block layout check: block has no label e1 on metal}}
 
 test no-cell {a GDS without the cell fails} -body {
     layout_check [drawn whole] nosuchcell vss
@@ -151,5 +389,18 @@ test usage {a call without its three arguments fails} -body {
 test usage-option {an unknown option fails} -body {
     layout_check --map [drawn whole] block vss
 } -result {2 {usage: layout_check.py [--roles] GDS CELL NET}}
+
+# a crash is exit 2, apart from a pass (0) and a fail (1), wherever it happens
+test crash-import {a check that cannot import KLayout exits 2} -body {
+    crash import [drawn whole] block vss
+} -match glob -result {2 {*block layout check: cannot run: the check failed with ModuleNotFoundError: *}}
+
+test crash-extraction {a crash inside the check exits 2} -body {
+    crash extraction [drawn whole] block vss
+} -match glob -result {2 {*block layout check: cannot run: the check failed with RuntimeError: planted in the netlist extraction}}
+
+test crash-verdict {a crash while the verdict is printed exits 2} -body {
+    crash verdict [drawn pnp_corner] block vss
+} -match glob -result {2 {block layout check: PNP array: dummy position row 0 col 0 *block layout check: cannot run: the check failed with OSError: planted in the verdict}}
 
 cleanupTests

@@ -17,10 +17,16 @@ proc net_check {args} {
     run_command $python $script {*}$args
 }
 
+# the check run with an exception planted at one stage
+proc crash {stage args} {
+    global python script cases
+    run_command $python [file join $cases planted_crash.py] $stage $script {*}$args
+}
+
 # small layouts drawn at test time
 file delete -force $work
 exec $python [file join $cases draw_net_cases.py] $work \
-    joined unjoined covered beside one_step_over own_cover twice no_pin no_tap 2>@1
+    joined unjoined covered beside one_step_over own_cover twice island no_pin no_tap 2>@1
 
 proc drawn {name} {
     global work
@@ -30,6 +36,10 @@ proc drawn {name} {
 test built-array {the built PNP array has every tap on vss and its pins clear} -body {
     net_check [file join $root build gds pnp_array.gds] pnp_array vss
 } -result {0 {pnp_array net check: 27 taps, 3 pins, 0 faults: pass}}
+
+test built-row {the built resistor row has its ring on vss and its pins clear} -body {
+    net_check [file join $root build gds res_array.gds] res_array vss
+} -result {0 {res_array net check: 1 taps, 7 pins, 0 faults: pass}}
 
 test joined {a tap joined to the ring in metal passes} -body {
     net_check [drawn joined] tiny vss
@@ -58,9 +68,18 @@ test pin-own-cover {a pin under metal of its own net passes} -body {
     net_check [drawn own_cover] tiny vss
 } -result {0 {tiny net check: 2 taps, 1 pins, 0 faults: pass}}
 
-test labelled-twice {a net labelled on two separate pieces fails} -body {
+test labelled-twice {a second pin of the net on a separate piece fails, and its tap with it} -body {
     net_check [drawn twice] tiny vss
-} -match glob -result {1 {tiny net check: vss is labelled on 2 separate nets*2 faults: fail}}
+} -result {1 {tiny net check: vss is labelled at (10.000, 10.000) um on met1, on a net apart from the vss pin at (1.000, 10.000) um
+tiny net check: tap at (8.000, 8.000) to (12.000, 12.000) um is not joined to vss in metal
+tiny net check: 2 taps, 2 pins, 2 faults: fail}}
+
+test labelled-island {a label without a pin shape on a separate island joins nothing to the pin} -body {
+    net_check [drawn island] tiny vss
+} -result {1 {tiny net check: vss is labelled at (10.000, 10.000) um on met1, on a net apart from the vss pin at (1.000, 10.000) um
+tiny net check: tap at (8.000, 8.000) to (12.000, 12.000) um is not joined to vss in metal
+tiny net check: port vss on met1 has no pin shape
+tiny net check: 2 taps, 1 pins, 3 faults: fail}}
 
 test no-pin {a port label without a pin shape fails} -body {
     net_check [drawn no_pin] tiny vss
@@ -102,5 +121,18 @@ test cut-gds {a GDS cut off mid-stream fails} -body {
 test usage {a call without its three arguments fails} -body {
     net_check [drawn joined] tiny
 } -result {2 {usage: net_check.py GDS CELL NET}}
+
+# a crash is exit 2, apart from a pass (0) and a fail (1), wherever it happens
+test crash-import {a check that cannot import KLayout exits 2} -body {
+    crash import [drawn joined] tiny vss
+} -match glob -result {2 {*tiny net check: cannot run: the check failed with ModuleNotFoundError: *}}
+
+test crash-extraction {a crash inside the check exits 2} -body {
+    crash extraction [drawn joined] tiny vss
+} -match glob -result {2 {*tiny net check: cannot run: the check failed with RuntimeError: planted in the netlist extraction}}
+
+test crash-verdict {a crash while the verdict is printed exits 2} -body {
+    crash verdict [drawn unjoined] tiny vss
+} -match glob -result {2 {tiny net check: tap at (8.000, 8.000) to (12.000, 12.000) um is not joined to vss in metal*tiny net check: cannot run: the check failed with OSError: planted in the verdict}}
 
 cleanupTests

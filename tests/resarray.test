@@ -5,6 +5,10 @@ lappend auto_path [file join $root lib]
 package require antler
 source [file join $root design res_array.tcl]
 
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
 set sizes {r1_segments {2 10.0} r2_segments {4 10.0 1 4.0}}
 set limits {whole 0.05 part 1.6}
 
@@ -136,14 +140,110 @@ test tracks-both-sides {a net with heads on both sides of the row fails} -body {
     antler::resarray::tracks $slots {d0 {vss vss} a1 {vref vref} d2 {vss vss}} 1.0 2.0 1.0
 } -returnCodes error -result {resistor array: net vref has heads on both sides of the row}
 
-# netlist
-test netlist-committed {the writer types out the committed netlist} -body {
+# netlist, read on its own: each res_xhigh_po line as {end end width length}, the dummies left out
+proc netlist_segments {path} {
+    set segments {}
+    foreach line [split [antler::char::read_text $path] \n] {
+        if {[regexp {^xr_\w+ (\S+) (\S+) \S+ sky130_fd_pr__res_xhigh_po_(\d+)p(\d+) l=(\S+)$} $line -> a b whole part length]
+                && $a ne "vss"} {
+            lappend segments [list $a $b $whole.$part $length]
+        }
+    }
+    return $segments
+}
+
+# every path of segments from one node to another that passes no node twice
+proc walks {segments from to {seen {}}} {
+    if {$from eq $to} {
+        return [list {}]
+    }
+    set found {}
+    foreach segment $segments {
+        lassign $segment a b
+        if {$a eq $from} {
+            set next $b
+        } elseif {$b eq $from} {
+            set next $a
+        } else {
+            continue
+        }
+        if {$next in $seen} {
+            continue
+        }
+        foreach rest [walks $segments $next $to [concat $seen [list $from]]] {
+            lappend found [concat [list $segment] $rest]
+        }
+    }
+    return $found
+}
+
+proc total_length {segments} {
+    set sum 0.0
+    foreach segment $segments {
+        set sum [expr {$sum + [lindex $segment 3]}]
+    }
+    return $sum
+}
+
+test netlist-committed {the committed netlist's resistors, walked from vref to va, vref to vb and vb to ve2, match the sizes} -body {
     set committed [antler::design::load [file join $root design bandgap.sizes.tcl]]
-    set slots [antler::resarray::segments $res_order $res_pitch $committed]
-    set text [antler::resarray::netlist $slots $res_tap [antler::resarray::device [dict get $committed res_width]] \
-        "cells/res_array.tcl from design/res_array.tcl and design/bandgap.sizes.tcl"]
-    expr {$text eq [antler::char::read_text [file join $root cells res_array.spice]]}
-} -result 1
+    set segments [netlist_segments [file join $root cells res_array.spice]]
+    set found {}
+    foreach {from to key} {vref va r2_segments vref vb r2_segments vb ve2 r1_segments} {
+        set paths [walks $segments $from $to]
+        set path [lindex $paths 0]
+        set count 0
+        set length 0.0
+        foreach {n l} [dict get $committed $key] {
+            incr count $n
+            set length [expr {$length + $n * $l}]
+        }
+        lappend found [llength $paths] [expr {[llength $path] == $count}] [near [total_length $path] $length 1e-9] \
+            [lsort -unique [lmap segment $path {lindex $segment 2}]]
+    }
+    set found
+} -result {1 1 1 2.85 1 1 1 2.85 1 1 1 2.85}
+
+# ratio_drawn takes each segment's foot at its own node voltage, so the characterised sheet moves by its change
+# per volt at each foot. the nodes follow from ve2, the eight-unit VEB at 27 C, and the committed branch current
+test netlist-committed-ratio {R2/R1 of the committed netlist, heads included, from the characterisation at tt is ratio_drawn} -body {
+    set committed [antler::design::load [file join $root design bandgap.sizes.tcl]]
+    set segments [netlist_segments [file join $root cells res_array.spice]]
+    set res [antler::design::load [file join $root build char tt res.tcl] {level fit}]
+    set pnp [antler::design::load [file join $root build char tt pnp.tcl] {samples}]
+    set fit [dict get $res fit [dict get $committed res_width]]
+    set sheet [lindex [dict get $fit slope] 0]
+    set heads [lindex [dict get $fit intercept] 0]
+    set per_volt [dict get $fit voltage]
+    set level [dict get $res level]
+    set current [dict get $committed branch_current]
+
+    foreach sample [dict get $pnp samples 8] {
+        lassign $sample celsius amps veb
+        if {abs($amps / [dict get $pnp current] - 1) < 1e-9} {
+            dict set veb8 [expr {round($celsius)}] $veb
+        }
+    }
+    set ve2 [expr {[dict get $veb8 25] + 0.4 * ([dict get $veb8 30] - [dict get $veb8 25])}]
+
+    set r1 [lindex [walks $segments vb ve2] 0]
+    set r2 [lindex [walks $segments vref vb] 0]
+    set vb [expr {$ve2 + $current * ($sheet * [total_length $r1] + $heads * [llength $r1])}]
+    set vref [expr {$vb + $current * ($sheet * [total_length $r2] + $heads * [llength $r2])}]
+    set ohms {}
+    foreach path [list $r1 $r2] top [list $vb $vref] {
+        set node $top
+        set sum 0.0
+        foreach segment $path {
+            set length [lindex $segment 3]
+            set node [expr {$node - $current * ($sheet * $length + $heads)}]
+            set sum [expr {$sum + $sheet * (1.0 + $per_volt * ($node - $level)) * $length + $heads}]
+        }
+        lappend ohms $sum
+    }
+    set ratio [expr {[lindex $ohms 1] / [lindex $ohms 0]}]
+    expr {abs($ratio - [dict get $committed ratio_drawn]) <= 1e-4 ? "ok" : $ratio}
+} -result ok
 
 test device-name {the kit's device name carries the width} -body {
     list [antler::resarray::device 2.85] [antler::resarray::device 0.35]

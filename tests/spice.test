@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib antler spice.tcl]
 
 set cases [file join $root tests cases]
-set runs [file join $root build run tests]
+set runs [file join $root build test spice]
 
 proc deck {name} {
     global cases
@@ -59,6 +59,17 @@ test run-seed {a netlist's mismatch draw repeats from run to run} -body {
 test run-title-only {a deck of a title line alone fails} -body {
     antler::spice::run [file join $runs title_only] "title alone" {value}
 } -returnCodes error -match glob -result {*the deck has no line after its title}
+
+test run-empty-title {a deck whose first line is blank or spaces fails} -body {
+    list [catch {antler::spice::run [file join $runs empty_title] "\n[deck divider]" {vout}} blank] $blank \
+        [catch {antler::spice::run [file join $runs empty_title] " \t\n[deck divider]" {vout}} spaces] $spaces
+} -result [list 1 "ngspice run [file join $runs empty_title]: the deck's title line is empty" \
+    1 "ngspice run [file join $runs empty_title]: the deck's title line is empty"]
+
+test run-short-title {a title of one character runs} -body {
+    set text [deck divider]
+    dict get [antler::spice::run [file join $runs short_title] "x[string range $text [string first \n $text] end]" {vout}] vout
+} -result 4.500000e-01
 
 test run-silent {a run that prints no figure fails} -body {
     antler::spice::run [file join $runs silent] [deck silent] {vout}

@@ -5,6 +5,17 @@ namespace eval ::antler {
     variable root [file dirname [file dirname $library]]
 }
 
+# a finite number. tcl reads nan and inf as doubles, and compares nan as false without an error
+proc ::antler::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {abs($value) < Inf}} finite]} {
+        return 0
+    }
+    return $finite
+}
+
 source [file join $::antler::library spice.tcl]
 source [file join $::antler::library pnp.tcl]
 source [file join $::antler::library limits.tcl]

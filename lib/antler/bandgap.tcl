@@ -5,6 +5,10 @@ namespace eval ::antler::bandgap {
     # bounds of every iteration
     variable current_iterations 60
     variable plan_iterations 8
+
+    # passes of the core's node voltages through its resistors. the body moves about 5e-4 per volt,
+    # so each pass takes the error down by more than a thousand
+    variable voltage_passes 3
 }
 
 # box temperature coefficient in ppm/C: 1e6 (max - min) / (mean span)
@@ -12,12 +16,12 @@ proc ::antler::bandgap::box_tc {values span} {
     if {[llength $values] < 2} {
         error "box tc: [llength $values] values are too few"
     }
-    if {![string is double -strict $span] || $span <= 0} {
+    if {![::antler::finite $span] || $span <= 0} {
         error "box tc: span '$span' is not a positive number"
     }
     set sum 0.0
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![::antler::finite $value]} {
             error "box tc: value '$value' is not a number"
         }
         set sum [expr {$sum + $value}]
@@ -39,7 +43,7 @@ proc ::antler::bandgap::worst {pairs} {
     set best ""
     foreach pair $pairs {
         lassign $pair name value
-        if {![string is double -strict $value]} {
+        if {![::antler::finite $value]} {
             error "worst: $name has no number but '$value'"
         }
         if {$best eq "" || $value > [lindex $best 1]} {
@@ -57,30 +61,59 @@ proc ::antler::bandgap::body_tc {design rsheet} {
     return [list [expr {$body_tc1_base + $body_tc1_per_ohm * $rsheet}] $body_tc2]
 }
 
-# one segment of a width at a corner, in a temperature model
-proc ::antler::bandgap::segment {design res width length celsius model} {
+# one segment of a width at a corner, in a temperature model, with its foot at the characterisation's
+# level or at the voltage given
+proc ::antler::bandgap::segment {design res width length celsius model {foot ""}} {
     if {![dict exists $res fit $width]} {
         error "the characterisation has no res_xhigh_po of width $width"
     }
     set fit [dict get $res fit $width]
-    set body [expr {[::antler::char::at_temperature [dict get $fit slope] $celsius] * $length}]
+    set sheet [::antler::char::at_temperature [dict get $fit slope] $celsius]
     set heads [::antler::char::at_temperature [dict get $fit intercept] $celsius]
+    if {$foot ne ""} {
+        if {![::antler::finite $foot]} {
+            error "segment: foot '$foot' is not a voltage"
+        }
+        if {![dict exists $fit voltage]} {
+            error "the characterisation of width $width has no change with the foot's level"
+        }
+        set sheet [expr {$sheet * (1.0 + [dict get $fit voltage] * ($foot - [dict get $res level]))}]
+    }
+    set body [expr {$sheet * $length}]
     if {$model == 1} {
         set rsheet [expr {[lindex [dict get $fit slope] 0] * ($width - [dict get $design res_width_offset])}]
         lassign [body_tc $design $rsheet] tc1 tc2
         set delta [expr {$celsius - [dict get $design body_tnom]}]
-        set body [expr {$body * (1.0 + $tc1 * $delta + $tc2 * $delta * $delta)}]
+        set effective [expr {$sheet * ($length - [dict get $design res_length_offset])}]
+        set body [expr {$body + $effective * ($tc1 * $delta + $tc2 * $delta * $delta)}]
     } elseif {$model != 0} {
         error "resistor model '$model' is not 0 or 1"
     }
     return [expr {$body + $heads}]
 }
 
-# a resistor of segments {count length ...} in series
-proc ::antler::bandgap::resistor {design res width segments celsius model} {
+# a resistor of segments {count length ...} in series, from its top down to its foot in the order given.
+# with the two end voltages, each segment's foot sits where the drop along the chain puts it
+proc ::antler::bandgap::resistor {design res width segments celsius model {top ""} {foot ""}} {
+    set lengths [::antler::resarray::lengths $segments]
+    if {$top eq "" || $foot eq ""} {
+        set total 0.0
+        foreach length $lengths {
+            set total [expr {$total + [segment $design $res $width $length $celsius $model]}]
+        }
+        return $total
+    }
+    set values {}
+    foreach length $lengths {
+        lappend values [segment $design $res $width $length $celsius $model]
+    }
+    set whole [::tcl::mathop::+ {*}$values]
+    set above 0.0
     set total 0.0
-    foreach {count length} $segments {
-        set total [expr {$total + $count * [segment $design $res $width $length $celsius $model]}]
+    foreach length $lengths value $values {
+        set above [expr {$above + $value}]
+        set here [expr {$top - ($top - $foot) * $above / $whole}]
+        set total [expr {$total + [segment $design $res $width $length $celsius $model $here]}]
     }
     return $total
 }
@@ -127,43 +160,58 @@ proc ::antler::bandgap::vref {pnp celsius r1 r2a r2b {offset 0.0}} {
 # the form 1 + R2/R1 + (R2/R1) VT/(I R2) leaves out the second factor, about 5%.
 proc ::antler::bandgap::offset_gain {ratio dveb vt} {
     foreach value [list $ratio $dveb $vt] {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![::antler::finite $value] || $value <= 0} {
             error "offset gain: '$value' is not a positive number"
         }
     }
     return [expr {(1.0 + $ratio + $vt / $dveb) * (1.0 + $vt / ($ratio * $dveb))}]
 }
 
-# curves of one plan over the sweep: {celsius vref current} at a corner and model
-proc ::antler::bandgap::curve {design data corner plan model temps} {
+# the core of a plan at a corner, temperature and model, each resistor taken at its own node voltages:
+# {i1 i2 vref va vb ve2 r1 r2a r2b}
+proc ::antler::bandgap::core {design data corner plan celsius model {offset 0.0}} {
+    variable voltage_passes
     set pnp [dict get $data $corner pnp]
     set res [dict get $data $corner res]
     set width [dict get $plan width]
+    set r1 [resistor $design $res $width [dict get $plan r1] $celsius $model]
+    set r2a [resistor $design $res $width [dict get $plan r2] $celsius $model]
+    set r2b $r2a
+    for {set pass 0} {$pass <= $voltage_passes} {incr pass} {
+        lassign [currents $pnp $celsius $r1 $r2a $r2b $offset] i1 i2
+        set va [::antler::char::veb [dict get $pnp fit 1] $celsius $i1]
+        set ve2 [::antler::char::veb [dict get $pnp fit 8] $celsius $i2]
+        set vb [expr {$va - $offset}]
+        set vref [expr {$va + $i1 * $r2a}]
+        if {$pass == $voltage_passes} {
+            break
+        }
+        set r1 [resistor $design $res $width [dict get $plan r1] $celsius $model $vb $ve2]
+        set r2a [resistor $design $res $width [dict get $plan r2] $celsius $model $vref $va]
+        set r2b [resistor $design $res $width [dict get $plan r2] $celsius $model $vref $vb]
+    }
+    return [dict create i1 $i1 i2 $i2 vref $vref va $va vb $vb ve2 $ve2 r1 $r1 r2a $r2a r2b $r2b]
+}
+
+# curves of one plan over the sweep: {celsius vref current} at a corner and model
+proc ::antler::bandgap::curve {design data corner plan model temps} {
     set points {}
     foreach celsius $temps {
-        set r1 [resistor $design $res $width [dict get $plan r1] $celsius $model]
-        set r2 [resistor $design $res $width [dict get $plan r2] $celsius $model]
-        lassign [currents $pnp $celsius $r1 $r2 $r2] i1 i2
-        set veb [::antler::char::veb [dict get $pnp fit 1] $celsius $i1]
-        lappend points [list $celsius [expr {$veb + $i1 * $r2}] $i1]
+        set core [core $design $data $corner $plan $celsius $model]
+        lappend points [list $celsius [dict get $core vref] [dict get $core i1]]
     }
     return $points
 }
 
 # the parts of vref at a corner and model that the ratio search needs: {VEB1 dVEB rho} at each temperature,
-# vref = VEB1 + G rho dVEB, where rho is the drawn R2/R1 at that point over its value at tt and 27 C
+# vref = VEB1 + G rho dVEB, where rho is R2b/R1 at that point over the plan's ratio at tt and 27 C
 proc ::antler::bandgap::parts {design data corner plan model temps} {
-    set pnp [dict get $data $corner pnp]
-    set res [dict get $data $corner res]
-    set width [dict get $plan width]
     set reference [plan_ratio $design $data $plan]
     set rows {}
     foreach celsius $temps {
-        set r1 [resistor $design $res $width [dict get $plan r1] $celsius $model]
-        set r2 [resistor $design $res $width [dict get $plan r2] $celsius $model]
-        lassign [currents $pnp $celsius $r1 $r2 $r2] i1 i2
-        lappend rows [list [::antler::char::veb [dict get $pnp fit 1] $celsius $i1] \
-            [expr {$i2 * $r1}] [expr {$r2 / $r1 / $reference}]]
+        set core [core $design $data $corner $plan $celsius $model]
+        dict with core {}
+        lappend rows [list $va [expr {$i2 * $r1}] [expr {$r2b / $r1 / $reference}]]
     }
     return $rows
 }
@@ -231,10 +279,10 @@ proc ::antler::bandgap::best_ratio {table span low high} {
 # sizing
 
 proc ::antler::bandgap::on_grid {length grid {direction nearest}} {
-    if {![string is double -strict $length]} {
+    if {![::antler::finite $length]} {
         error "on grid: length '$length' is not a number"
     }
-    if {![string is double -strict $grid] || $grid <= 0} {
+    if {![::antler::finite $grid] || $grid <= 0} {
         error "on grid: grid '$grid' is not a positive number"
     }
     set steps [expr {$length / $grid}]
@@ -247,8 +295,14 @@ proc ::antler::bandgap::on_grid {length grid {direction nearest}} {
     return [format %.4f [expr {$steps * $grid}]]
 }
 
-# R2/R1 of a plan at tt and 27 C, as ngspice evaluates the kit
+# R2/R1 of a plan in the core at tt and 27 C, as ngspice evaluates the kit
 proc ::antler::bandgap::plan_ratio {design data plan} {
+    set core [core $design $data tt $plan 27.0 0]
+    return [expr {[dict get $core r2b] / [dict get $core r1]}]
+}
+
+# R2/R1 of a plan with every foot at the characterisation's level, as size_r2 counts segments
+proc ::antler::bandgap::level_ratio {design data plan} {
     set res [dict get $data tt res]
     set width [dict get $plan width]
     return [expr {[resistor $design $res $width [dict get $plan r2] 27.0 0] \
@@ -333,7 +387,11 @@ proc ::antler::bandgap::size_width {design data corners width} {
             }
         }
         set ratio [lindex [best_ratio $table $span 6.0 14.0] 0]
-        set r2 [size_r2 $design $data $width $r1 $ratio]
+
+        # size_r2 counts segments at the characterisation's level, so its target is moved by
+        # the core's own voltages
+        set scale [expr {[plan_ratio $design $data $plan] / [level_ratio $design $data $plan]}]
+        set r2 [size_r2 $design $data $width $r1 [expr {$ratio / $scale}]]
         if {$r2 eq [dict get $plan r2]} {
             dict set plan target $ratio
             dict set plan drawn [plan_ratio $design $data $plan]
@@ -355,8 +413,9 @@ proc ::antler::bandgap::resistor_sigma {design data plan} {
     set res [dict get $data tt res]
     set pnp [dict get $data tt pnp]
     set width [dict get $plan width]
-    set r1 [resistor $design $res $width [dict get $plan r1] 27.0 0]
-    set r2 [resistor $design $res $width [dict get $plan r2] 27.0 0]
+    set core [core $design $data tt $plan 27.0 0]
+    set r1 [dict get $core r1]
+    set r2 [dict get $core r2b]
 
     set step 1e-3
     set shares {}

@@ -7,9 +7,14 @@ namespace eval ::antler::char {
     # reference temperature of the fits, 27 C
     variable t0 300.15
 
-    # current levels of the PNP sweep, as multiples of the design current
-    variable levels {h 0.5 d 1 t 2}
+    # current levels of the PNP sweep, as multiples of the design current, a quarter octave apart.
+    # the core's branch currents lie between them at every corner and temperature, and three levels
+    # left the fit up to 10 uV off ngspice between them
+    variable levels {a 0.5 b 0.5946 c 0.7071 d 0.8409 e 1 f 1.1892 g 1.4142 h 1.6818 i 2}
     variable units {1 8}
+
+    # terms of the PNP fit, in the order of pnp_basis
+    variable pnp_terms {vg0 veb0 xti n n1 q q1 n2 k2 k3 c}
 }
 
 proc ::antler::char::width_tag {width} {
@@ -39,9 +44,23 @@ proc ::antler::char::sweep_points {start stop step} {
 # PNP deck
 
 proc ::antler::char::pnp_deck {template models device current sweep} {
+    variable levels
+    variable units
     lassign $sweep start stop step
-    return [::antler::spice::fill $template [dict create models $models device $device \
-        current $current tstart $start tstop $stop tstep $step]]
+    set instances {}
+    set nodes {}
+    foreach unit $units {
+        dict for {level scale} $levels {
+            set node e$unit$level
+            lappend nodes $node
+            lappend instances "i$node 0 $node dc {[format %.4f $scale]*idesign}"
+            for {set copy 1} {$copy <= $unit} {incr copy} {
+                lappend instances "xq${node}_$copy 0 0 $node $device"
+            }
+        }
+    }
+    return [::antler::spice::fill $template [dict create models $models current $current \
+        tstart $start tstop $stop tstep $step instances [join $instances \n] nodes $nodes]]
 }
 
 proc ::antler::char::pnp_names {count} {
@@ -91,9 +110,11 @@ proc ::antler::char::pnp_samples {figures temps current} {
     return $samples
 }
 
-# VEB(T, I) = VG0 (1 - T/T0) + VEB0 T/T0 - XTI VT ln(T/T0) + VT (N x + N1 x (T - T0)/T0 + Q x^2), x = ln(I/I0).
-# VG0, XTI and IS = I0 exp(-VEB0 / (N VT0)) are the textbook terms. N1 and Q take up the emitter
-# drive's current dependence, which a single N leaves as about 50 uV over the sweep.
+# VEB(T, I) = VG0 (1 - T/T0) + VEB0 T/T0 - XTI VT ln(T/T0) + VT (N x + N1 x d + Q x^2)
+#   + VT (Q1 x^2 d + N2 x d^2 + C x^3) + K2 d^2 + K3 d^3, with x = ln(I/I0) and d = (T - T0)/T0.
+# VG0, XTI and IS = I0 exp(-VEB0 / (N VT0)) are the textbook terms. The others take up the card's
+# current gain, its temperature law and the series resistances, which the first six terms leave as
+# about 10 uV between the sampled currents, ten times that at vref.
 proc ::antler::char::pnp_basis {celsius current i0} {
     variable k_over_q
     variable kelvin
@@ -101,20 +122,25 @@ proc ::antler::char::pnp_basis {celsius current i0} {
     set kelvins [expr {$celsius + $kelvin}]
     set vt [expr {$k_over_q * $kelvins}]
     set x [expr {log($current / $i0)}]
+    set d [expr {($kelvins - $t0) / $t0}]
     return [list [expr {1.0 - $kelvins / $t0}] [expr {$kelvins / $t0}] \
         [expr {-$vt * log($kelvins / $t0)}] [expr {$vt * $x}] \
-        [expr {$vt * $x * ($kelvins - $t0) / $t0}] [expr {$vt * $x * $x}]]
+        [expr {$vt * $x * $d}] [expr {$vt * $x * $x}] \
+        [expr {$vt * $x * $x * $d}] [expr {$vt * $x * $d * $d}] \
+        [expr {$d * $d}] [expr {$d * $d * $d}] [expr {$vt * $x * $x * $x}]]
 }
 
 proc ::antler::char::fit_pnp {samples i0} {
     variable k_over_q
     variable t0
-    if {[llength $samples] < 12} {
+    variable pnp_terms
+    if {[llength $samples] < 2 * [llength $pnp_terms]} {
         error "pnp fit: [llength $samples] samples are too few"
     }
     set matrix {}
     set values {}
     set currents {}
+    set temperatures {}
     foreach sample $samples {
         if {[llength $sample] != 3} {
             error "pnp fit: sample '$sample' is not {celsius current veb}"
@@ -136,50 +162,80 @@ proc ::antler::char::fit_pnp {samples i0} {
         if {!$known} {
             lappend currents $current
         }
+        dict set temperatures [expr {double($celsius)}] 1
     }
-    if {[llength $currents] < 3} {
-        error "pnp fit: the samples hold [llength $currents] currents, and three are needed"
+    if {[llength $currents] < 4} {
+        error "pnp fit: the samples hold [llength $currents] currents, and four are needed"
+    }
+    # five terms depend on temperature alone
+    if {[dict size $temperatures] < 5} {
+        error "pnp fit: the samples hold [dict size $temperatures] temperatures, and five are needed"
     }
     set solution [::math::linearalgebra::leastSquaresSVD $matrix $values]
-    lassign $solution vg0 veb0 xti n n1 q
     set residual 0.0
     foreach row $matrix value $values {
         set fitted [::math::linearalgebra::dotproduct $row $solution]
         set residual [expr {max($residual, abs($fitted - $value))}]
     }
-    set saturation [expr {$i0 * exp(-$veb0 / ($n * $k_over_q * $t0))}]
-    return [dict create i0 $i0 vg0 $vg0 veb0 $veb0 xti $xti n $n n1 $n1 q $q is $saturation residual $residual]
+    set fit [dict create i0 $i0]
+    foreach term $pnp_terms value $solution {
+        dict set fit $term $value
+    }
+    dict set fit is [expr {$i0 * exp(-[dict get $fit veb0] / ([dict get $fit n] * $k_over_q * $t0))}]
+    dict set fit residual $residual
+    return $fit
+}
+
+# the largest residual of a PNP fit of some units at a corner, held to its limit
+proc ::antler::char::check_residual {fit limit unit name} {
+    if {![dict exists $fit residual]} {
+        error "pnp fit of $unit unit(s) at $name has no residual"
+    }
+    set residual [dict get $fit residual]
+    if {![::antler::finite $residual] || ![::antler::finite $limit]} {
+        error "pnp fit of $unit unit(s) at $name: residual '$residual' against '$limit' is not two numbers"
+    }
+    if {$residual > $limit} {
+        error [format "pnp fit of %s unit(s) at %s is %.2f uV off a sample, over %.2f uV" \
+            $unit $name [expr {$residual * 1e6}] [expr {$limit * 1e6}]]
+    }
+    return $residual
 }
 
 proc ::antler::char::veb {fit celsius current} {
+    variable pnp_terms
     if {$current <= 0} {
         error "veb: current $current is not positive"
     }
     set row [pnp_basis $celsius $current [dict get $fit i0]]
     set coefficients {}
-    foreach key {vg0 veb0 xti n n1 q} {
-        lappend coefficients [dict get $fit $key]
+    foreach term $pnp_terms {
+        if {![dict exists $fit $term]} {
+            error "veb: the fit has no term $term"
+        }
+        lappend coefficients [dict get $fit $term]
     }
     return [::math::linearalgebra::dotproduct $row $coefficients]
 }
 
 # resistor deck
 
-proc ::antler::char::res_deck {template models device current level widths lengths temps} {
+proc ::antler::char::res_deck {template models device current level widths lengths temps levels level_length} {
     set instances {}
     set tags {}
     foreach width $widths {
         set tag [width_tag $width]
         lappend tags $tag
-        lappend instances "v$tag top_$tag 0 {level}" \
-            "x$tag top_$tag bottom_$tag 0 $device w=$width l={len}" \
-            "i$tag bottom_$tag 0 dc {idesign}"
+        lappend instances "i$tag 0 top_$tag dc {idesign}" \
+            "x$tag top_$tag foot_$tag 0 $device w=$width l={len}" \
+            "v$tag foot_$tag 0 {level}"
     }
     return [::antler::spice::fill $template [dict create models $models current $current level $level \
-        instances [join $instances \n] lengths $lengths temps $temps widths $tags]]
+        instances [join $instances \n] lengths $lengths temps $temps widths $tags levels $levels \
+        level_length $level_length]]
 }
 
-proc ::antler::char::res_names {widths lengths temps} {
+proc ::antler::char::res_names {widths lengths temps levels} {
     set names {}
     for {set l 0} {$l < [llength $lengths]} {incr l} {
         for {set t 0} {$t < [llength $temps]} {incr t} {
@@ -188,7 +244,49 @@ proc ::antler::char::res_names {widths lengths temps} {
             }
         }
     }
+    for {set v 0} {$v < [llength $levels]} {incr v} {
+        foreach width $widths {
+            lappend names r_[width_tag $width]_v$v
+        }
+    }
     return $names
+}
+
+# the body's change with the foot's level, per volt of the body at the characterisation's level:
+# R(V) = R(level) + s l k (V - level) at 27 C, a straight line through every level
+proc ::antler::char::res_voltage {figures fits widths levels level_length limit} {
+    if {[llength $levels] < 3} {
+        error "resistor levels: [llength $levels] levels are too few, and three are needed"
+    }
+    foreach width $widths {
+        set matrix {}
+        set values {}
+        set v 0
+        foreach volts $levels {
+            set name r_[width_tag $width]_v$v
+            if {![dict exists $figures $name]} {
+                error "resistor levels: w $width has no figure $name"
+            }
+            set ohm [dict get $figures $name]
+            if {![string is double -strict $ohm] || $ohm <= 0} {
+                error "resistor levels: w $width at $volts V gives '$ohm' ohm"
+            }
+            lappend matrix [list 1.0 $volts]
+            lappend values $ohm
+            incr v
+        }
+        lassign [::math::linearalgebra::leastSquaresSVD $matrix $values] offset slope
+        foreach row $matrix value $values {
+            set error [expr {abs($offset + $slope * [lindex $row 1] - $value) / $value}]
+            if {$error > $limit} {
+                error [format "resistor levels: width %s at %s V is %.2g off a straight line in level" \
+                    $width [lindex $row 1] $error]
+            }
+        }
+        set body [expr {[lindex [dict get $fits $width slope] 0] * $level_length}]
+        dict set fits $width voltage [expr {$slope / $body}]
+    }
+    return $fits
 }
 
 # resistance of each width, length and temperature: {width {length {celsius ohm ...} ...} ...}
@@ -317,10 +415,7 @@ proc ::antler::char::characterise {root design corner folder} {
     set fits {}
     dict for {unit rows} $samples {
         set fit [fit_pnp $rows $char_current]
-        if {[dict get $fit residual] > $pnp_fit_residual_max} {
-            error [format "pnp fit of %s unit(s) at %s is %.1f uV off a sample, over %.1f uV" \
-                $unit $name [expr {[dict get $fit residual] * 1e6}] [expr {$pnp_fit_residual_max * 1e6}]]
-        }
+        check_residual $fit $pnp_fit_residual_max $unit $name
         dict set fits $unit $fit
     }
     ::antler::design::write [file join $folder pnp.tcl] "$stamp (char/pnp.sp)" \
@@ -328,10 +423,12 @@ proc ::antler::char::characterise {root design corner folder} {
 
     set all [concat $res_temps [list $res_check_temp]]
     set deck [res_deck [read_text [file join $root char res.sp]] $models $res_device $char_current \
-        $res_level $res_widths $res_lengths $all]
-    set figures [::antler::spice::run [file join $runs res] $deck [res_names $res_widths $res_lengths $all]]
+        $res_level $res_widths $res_lengths $all $res_levels $res_level_length]
+    set figures [::antler::spice::run [file join $runs res] $deck \
+        [res_names $res_widths $res_lengths $all $res_levels]]
     set table [res_table $figures $res_widths $res_lengths $all]
     set fits [fit_res $table $res_temps $res_check_temp $res_fit_residual_max]
+    set fits [res_voltage $figures $fits $res_widths $res_levels $res_level_length $res_fit_residual_max]
     ::antler::design::write [file join $folder res.tcl] "$stamp (char/res.sp)" \
         [dict create corner $corner current $char_current level $res_level table $table fit $fits]
 }

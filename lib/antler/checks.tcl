@@ -1,32 +1,67 @@
 namespace eval ::antler::checks {}
 
-# a resistor of segments in series from one node to another, typed out
-proc ::antler::checks::chain {name from to width segments device} {
+# a resistor of segments in series from one node to another, typed out. with a design, a b source under
+# each segment adds the part of its body that the card's body coefficient gives
+proc ::antler::checks::chain {name from to width segments device {design ""}} {
     set lengths [::antler::resarray::lengths $segments]
     set lines {}
     set node $from
     set index 1
     foreach length $lengths {
         set next [expr {$index == [llength $lengths] ? $to : "${name}_$index"}]
-        lappend lines "x${name}_$index $node $next 0 $device w=$width l=$length"
+        if {$design eq ""} {
+            lappend lines "x${name}_$index $node $next 0 $device w=$width l=$length"
+        } else {
+            set foot ${name}_${index}_body
+            lappend lines "x${name}_$index $node $foot 0 $device w=$width l=$length" \
+                [body_source b${name}_$index $foot $next v${name}_body $width $length $design]
+        }
         set node $next
         incr index
     }
     return $lines
 }
 
-proc ::antler::checks::core_resistors {sizes device} {
+# the card's body, its substrate factor at the segment's own foot and its coefficient, with the kit's
+# sheet parameter of the corner, times the resistor's current read through a sense source
+proc ::antler::checks::body_source {name foot next sense width length design} {
+    dict with design {}
+    dict with res_card {}
+    lassign $substrate s1 s2 s3 s4 s5
+    set sheet sw_sky130_fd_pr__res_xhigh_po_rs
+
+    # ngspice puts a brace's text into a b source without brackets, so each brace has its own
+    set tc1 "({$body_tc1_base + $body_tc1_per_ohm * $sheet})"
+    set delta "(temper - $body_tnom)"
+    set body "({$sheet * ($length - $dl) / ($width - $dw + 2 * sw_polycd)})"
+    set factor "($s1 + $s2 * tanh($s3 * (min(-2 * v($foot), $s4) + $s5))) / ($s1 + $s2 * tanh($s3 * $s5))"
+    return "$name $foot $next v = i($sense) * $body * $factor * ($tc1 * $delta + $body_tc2 * $delta * $delta)"
+}
+
+# the core's three resistors. model 1 adds the card's body coefficient under each segment, since
+# ngspice 45 drops it on the kit's own body
+proc ::antler::checks::core_resistors {sizes device {design ""} {model 0}} {
     set width [dict get $sizes res_width]
-    return [join [concat \
-        [chain r2a vref va $width [dict get $sizes r2_segments] $device] \
-        [chain r2b vref vb $width [dict get $sizes r2_segments] $device] \
-        [chain r1 vb ve2 $width [dict get $sizes r1_segments] $device]] \n]
+    set lines {}
+    foreach {name from to key} {r2a vref va r2_segments r2b vref vb r2_segments r1 vb ve2 r1_segments} {
+        set segments [dict get $sizes $key]
+        if {$model == 0} {
+            lappend lines {*}[chain $name $from $to $width $segments $device]
+            continue
+        }
+        if {$model != 1} {
+            error "core resistors: model '$model' is not 0 or 1"
+        }
+        lappend lines "v${name}_body $from ${name}_top 0"
+        lappend lines {*}[chain $name ${name}_top $to $width $segments $device $design]
+    }
+    return [join $lines \n]
 }
 
 # a measured figure against its reference: {name measured reference difference limit unit pass}
 proc ::antler::checks::compare {name measured reference limit unit {kind relative}} {
     foreach value [list $measured $reference $limit] {
-        if {![string is double -strict $value]} {
+        if {![::antler::finite $value]} {
             error "check $name: '$value' is not a number"
         }
     }
@@ -60,30 +95,38 @@ proc ::antler::checks::compare_curves {name measured reference limit unit} {
 }
 
 # hand values of one res_xhigh_po segment from the card, as ngspice evaluates it at tt and 27 C:
-# slope and intercept of R(l) = s l + h at the sweep's level and current
+# slope and intercept of R(l) = s l + h with the foot at the characterisation's level, and the
+# body's change per volt of the foot, k
 proc ::antler::checks::hand_resistor {design width} {
     dict with design {}
     dict with res_card {}
     set weff [expr {$width - $dw}]
-
-    # bottom node of a 20 um resistor, in the middle of the swept lengths
-    set bottom [expr {$res_level - $char_current * $rsheet * 20.0 / $weff}]
-    lassign $substrate s1 s2 s3 s4 s5
-    set factor [expr {($s1 + $s2 * tanh($s3 * (min(-2.0 * $bottom, $s4) + $s5))) / ($s1 + $s2 * tanh($s3 * $s5))}]
+    set factor [substrate_factor $substrate $res_level]
     set slope [expr {$rsheet / $weff * $factor}]
     set delta [expr {27.0 - $tnom}]
     set head [expr {$head_coefficient / ($weff + $head_offset) * (1.0 + $head_tc1 * $delta + $head_tc2 * $delta * $delta)}]
-    return [list $slope [expr {2.0 * $head - $slope * $dl}]]
+
+    # the factor's slope at the level, over the factor
+    set step 1e-3
+    set per_volt [expr {([substrate_factor $substrate [expr {$res_level + $step}]] \
+        - [substrate_factor $substrate [expr {$res_level - $step}]]) / (2.0 * $step * $factor)}]
+    return [list $slope [expr {2.0 * $head - $slope * $dl}] $per_volt]
 }
 
-proc ::antler::checks::run_core {root design corner sizes name} {
+# the card's substrate factor of the body at a foot voltage, over its value at zero
+proc ::antler::checks::substrate_factor {substrate foot} {
+    lassign $substrate s1 s2 s3 s4 s5
+    return [expr {($s1 + $s2 * tanh($s3 * (min(-2.0 * $foot, $s4) + $s5))) / ($s1 + $s2 * tanh($s3 * $s5))}]
+}
+
+proc ::antler::checks::run_core {root design corner sizes name {model 0}} {
     dict with design {}
     set models [::antler::spice::corner_models $kit [dict get $corner process] [dict get $corner res] [dict get $corner cap]]
     set temps [::antler::char::sweep_points {*}$tc_sweep]
     lassign $tc_sweep start stop step
     set deck [::antler::spice::fill [::antler::char::read_text [file join $root char core_ideal.sp]] \
         [dict create models $models device $pnp_device tstart $start tstop $stop tstep $step \
-        offset $check_offset resistors [core_resistors $sizes $res_device]]]
+        offset $check_offset resistors [core_resistors $sizes $res_device $design $model]]]
     set names {points vref_plus vref_minus}
     for {set i 0} {$i < [llength $temps]} {incr i} {
         lappend names temp_$i vref_$i ione_$i itwo_$i
@@ -145,12 +188,14 @@ proc ::antler::checks::run {root} {
 
     # hand calculations from the card
     set width [dict get $sizes res_width]
-    lassign [hand_resistor $design $width] slope intercept
+    lassign [hand_resistor $design $width] slope intercept per_volt
     set fit [dict get $data tt res fit $width]
     lappend results [compare "sheet of width $width, tt, 27 C" [lindex [dict get $fit slope] 0] $slope \
         $hand_sheet_pct ohm/um]
     lappend results [compare "heads of width $width, tt, 27 C" [lindex [dict get $fit intercept] 0] $intercept \
         $hand_head_pct ohm]
+    lappend results [compare "body change with the foot's level, width $width, tt, 27 C" [dict get $fit voltage] \
+        $per_volt $hand_voltage_pct 1/V]
     set pnp [dict get $data tt pnp fit]
     set dveb [expr {[::antler::char::veb [dict get $pnp 1] 27.0 $char_current] \
         - [::antler::char::veb [dict get $pnp 8] 27.0 $char_current]}]
@@ -166,30 +211,31 @@ proc ::antler::checks::run {root} {
     set temps [::antler::char::sweep_points {*}$tc_sweep]
     set span [expr {[lindex $temps end] - [lindex $temps 0]}]
     set runs {}
-    foreach name $predict_corners {
-        set corner [::antler::limits::corner $corners $name]
-        set measured [run_core $root $design $corner $sizes predict_$name]
-        set predicted [::antler::bandgap::curve $design $data $name $plan 0 $temps]
-        set vrefs {}
-        set currents {}
-        foreach point $predicted {
-            lappend vrefs [lindex $point 1]
-            lappend currents [lindex $point 2]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach model $::antler::bandgap::models {
+            set measured [run_core $root $design $corner $sizes predict_${name}_$model $model]
+            set predicted [::antler::bandgap::curve $design $data $name $plan $model $temps]
+            set vrefs {}
+            set currents {}
+            foreach point $predicted {
+                lappend vrefs [lindex $point 1]
+                lappend currents [lindex $point 2]
+            }
+            set label "$name, model $model"
+            lappend results [compare_curves "vref at $label, largest difference over the sweep" \
+                [dict get $measured vref] $vrefs $predict_vref_pct V]
+            lappend results [compare "box tc at $label" [::antler::bandgap::box_tc [dict get $measured vref] $span] \
+                [::antler::bandgap::box_tc $vrefs $span] $predict_tc_ppm ppm/C absolute]
+            lappend results [compare_curves "branch current at $label, largest difference over the sweep" \
+                [dict get $measured current] $currents $predict_current_pct A]
+            dict set runs $name $model $measured
         }
-        lappend results [compare_curves "vref at $name, largest difference over the sweep" \
-            [dict get $measured vref] $vrefs $predict_vref_pct V]
-        lappend results [compare "box tc at $name" [::antler::bandgap::box_tc [dict get $measured vref] $span] \
-            [::antler::bandgap::box_tc $vrefs $span] $predict_tc_ppm ppm/C absolute]
-        lappend results [compare_curves "branch current at $name, largest difference over the sweep" \
-            [dict get $measured current] $currents $predict_current_pct A]
-        dict set runs $name $measured
     }
-    set r1 [::antler::bandgap::resistor $design [dict get $data tt res] $width [dict get $plan r1] 27.0 0]
-    set r2 [::antler::bandgap::resistor $design [dict get $data tt res] $width [dict get $plan r2] 27.0 0]
-    set pnp [dict get $data tt pnp]
-    set solved [expr {([::antler::bandgap::vref $pnp 27.0 $r1 $r2 $r2 -$check_offset] \
-        - [::antler::bandgap::vref $pnp 27.0 $r1 $r2 $r2 $check_offset]) / (2.0 * $check_offset)}]
-    set measured_gain [dict get $runs tt gain]
+    set minus [::antler::bandgap::core $design $data tt $plan 27.0 0 -$check_offset]
+    set plus [::antler::bandgap::core $design $data tt $plan 27.0 0 $check_offset]
+    set solved [expr {([dict get $minus vref] - [dict get $plus vref]) / (2.0 * $check_offset)}]
+    set measured_gain [dict get $runs tt 0 gain]
     lappend results [compare "offset gain at tt, 27 C, against the equations solved" $measured_gain $solved \
         $predict_gain_pct ""]
     lappend results [compare "offset gain at tt, 27 C, against the linearised gain" $measured_gain \

@@ -324,12 +324,9 @@ proc ::antler::resarray::run_ratio {root netlist} {
     set width [dict get $sizes res_width]
     set plan [dict create width $width r1 [dict get $sizes r1_segments] r2 [dict get $sizes r2_segments]]
     set celsius 27.0
-    set res [dict get $data tt res]
-    set r1 [::antler::bandgap::resistor $design $res $width [dict get $plan r1] $celsius 0]
-    set r2 [::antler::bandgap::resistor $design $res $width [dict get $plan r2] $celsius 0]
-    lassign [lindex [::antler::bandgap::curve $design $data tt $plan 0 [list $celsius]] 0] -> vref current
-    set va [expr {$vref - $current * $r2}]
-    set ve2 [expr {$va - $current * $r1}]
+    set core [::antler::bandgap::core $design $data tt $plan $celsius 0]
+    dict with core {}
+    set r2 $r2b
 
     set lengths [lengths [dict get $sizes r1_segments]]
     if {[llength [lsort -unique $lengths]] != 1} {
@@ -340,7 +337,7 @@ proc ::antler::resarray::run_ratio {root netlist} {
 
     set deck [::antler::spice::fill [::antler::char::read_text [file join $root benches res_ratio.sp]] \
         [dict create models [::antler::spice::models [dict get $design kit]] netlist [file normalize $netlist] \
-        temp [format %g $celsius] vref [format %.6f $vref] va [format %.6f $va] vb [format %.6f $va] \
+        temp [format %g $celsius] vref [format %.6f $vref] va [format %.6f $va] vb [format %.6f $vb] \
         ve2 [format %.6f $ve2]]]
     set folder [file join $root build run ratio_[file rootname [file tail $netlist]]]
     set measured [::antler::spice::run $folder $deck {r2a r2b r1}]

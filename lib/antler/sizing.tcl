@@ -1,7 +1,7 @@
 namespace eval ::antler::sizing {}
 
 proc ::antler::sizing::verdict {value limit} {
-    if {![string is double -strict $value] || ![string is double -strict $limit]} {
+    if {![::antler::finite $value] || ![::antler::finite $limit]} {
         error "verdict: '$value' against '$limit' is not two numbers"
     }
     return [expr {$value > $limit ? "over" : "within"}]
@@ -41,12 +41,10 @@ proc ::antler::sizing::predictions {design data corners plan} {
 
 # the sizes later steps read, each rounded so that a rebuild on the same characterisation gives the same file
 proc ::antler::sizing::sizes {design data plan} {
-    set res [dict get $data tt res]
-    set pnp [dict get $data tt pnp]
     set width [dict get $plan width]
-    set r1 [::antler::bandgap::resistor $design $res $width [dict get $plan r1] 27.0 0]
-    set r2 [::antler::bandgap::resistor $design $res $width [dict get $plan r2] 27.0 0]
-    lassign [::antler::bandgap::currents $pnp 27.0 $r1 $r2 $r2] i1 i2
+    set core [::antler::bandgap::core $design $data tt $plan 27.0 0]
+    dict with core {}
+    set r2 $r2b
     set vt [expr {$::antler::char::k_over_q * $::antler::char::t0}]
     return [dict create \
         res_width $width \
@@ -60,7 +58,7 @@ proc ::antler::sizing::sizes {design data plan} {
         offset_gain [format %.3f [::antler::bandgap::offset_gain [dict get $plan drawn] [expr {$i2 * $r1}] $vt]]]
 }
 
-proc ::antler::sizing::report {design data corners plan rows} {
+proc ::antler::sizing::report {design data corners plan rows measured} {
     dict with design {}
     set sizes [sizes $design $data $plan]
     set lines {}
@@ -87,19 +85,23 @@ proc ::antler::sizing::report {design data corners plan rows} {
     lappend lines "| both branches at $budget_corner, larger model | [format %.3f [expr {2e6 * $worst}]] uA, budget [format %.1f [expr {$budget_core_ff_hot * 1e6}]] uA |"
     lappend lines "| gain from amplifier offset to vref | [dict get $sizes offset_gain] |"
     lassign [worst_tc $rows] where tc
-    lappend lines "| worst predicted box tc | [format %.2f $tc] ppm/C at [lindex $where 0], [model_name [lindex $where 1]] |"
+    lappend lines "| worst box tc, equations | [format %.2f $tc] ppm/C at [lindex $where 0], [model_name [lindex $where 1]] |"
+    lassign [worst_tc $measured] where tc
+    lappend lines "| worst box tc, ngspice | [format %.2f $tc] ppm/C at [lindex $where 0], [model_name [lindex $where 1]] |"
     lappend lines ""
 
     lappend lines "## Corners" "" \
-        "Model 0 is res_xhigh_po as ngspice 45 evaluates the kit, model 1 adds the card's body coefficient. vref and the current are at 27 C." "" \
-        "| Corner | vref 0 (V) | vref 1 (V) | I 0 (uA) | I 1 (uA) | box tc 0 (ppm/C) | box tc 1 (ppm/C) | verdict | least-tc ratio 0 | least-tc ratio 1 |" \
-        "|---|---|---|---|---|---|---|---|---|---|"
+        "Model 0 is res_xhigh_po as ngspice 45 evaluates the kit, model 1 adds the card's body coefficient. vref and the current are at 27 C. The ngspice box tc is that of `char/core_ideal.sp` on these sizes, with the coefficient added under each segment's body in model 1." "" \
+        "| Corner | vref 0 (V) | vref 1 (V) | I 0 (uA) | I 1 (uA) | box tc 0 (ppm/C) | box tc 1 (ppm/C) | ngspice box tc 0 (ppm/C) | ngspice box tc 1 (ppm/C) | verdict | least-tc ratio 0 | least-tc ratio 1 |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|"
     dict for {name row} $rows {
-        set verdict [verdict [expr {max([dict get $row tc0], [dict get $row tc1])}] $tc_limit]
-        lappend lines [format "| %s | %.4f | %.4f | %.3f | %.3f | %.2f | %.2f | %s | %.4f | %.4f |" $name \
+        set ngspice [dict get $measured $name]
+        set verdict [verdict [::tcl::mathfunc::max [dict get $row tc0] [dict get $row tc1] \
+            [dict get $ngspice tc0] [dict get $ngspice tc1]] $tc_limit]
+        lappend lines [format "| %s | %.4f | %.4f | %.3f | %.3f | %.2f | %.2f | %.2f | %.2f | %s | %.4f | %.4f |" $name \
             [dict get $row vref0] [dict get $row vref1] \
             [expr {[dict get $row current0] * 1e6}] [expr {[dict get $row current1] * 1e6}] \
-            [dict get $row tc0] [dict get $row tc1] $verdict \
+            [dict get $row tc0] [dict get $row tc1] [dict get $ngspice tc0] [dict get $ngspice tc1] $verdict \
             [dict get $row best_ratio0] [dict get $row best_ratio1]]
     }
     lappend lines ""
@@ -120,7 +122,7 @@ proc ::antler::sizing::report {design data corners plan rows} {
     lappend lines ""
 
     lappend lines "## PNP fits" "" \
-        "VEB(T, I) = VG0 (1 - T/T0) + VEB0 T/T0 - XTI VT ln(T/T0) + VT (N x + N1 x (T - T0)/T0 + Q x^2), with x = ln(I/I0), T0 = 300.15 K and I0 the design current of the sweep." "" \
+        "VEB(T, I) = VG0 (1 - T/T0) + VEB0 T/T0 - XTI VT ln(T/T0) + VT (N x + N1 x d + Q x^2 + Q1 x^2 d + N2 x d^2 + C x^3) + K2 d^2 + K3 d^3, with x = ln(I/I0), d = (T - T0)/T0, T0 = 300.15 K and I0 the design current of the sweep." "" \
         "| Corner | Units | VG0 (V) | XTI | IS (A) | N | largest residual (uV) |" "|---|---|---|---|---|---|---|"
     dict for {name parts} $data {
         foreach unit {1 8} {
@@ -133,16 +135,33 @@ proc ::antler::sizing::report {design data corners plan rows} {
     lappend lines ""
 
     lappend lines "## Resistor fits" "" \
-        "R(l) = s l + h at each temperature. s is the body per um of length and h the two heads with the body's length offset." "" \
-        "| Corner | Width (um) | s at 27 C (ohm/um) | h at 27 C (ohm) | h tc1 (1/K) | largest residual |" "|---|---|---|---|---|---|"
+        "R(l) = s l + h at each temperature with the foot at [dict get $data tt res level] V. s is the body per um of length and h the two heads with the body's length offset. k is the body's change per volt of the foot at 27 C." "" \
+        "| Corner | Width (um) | s at 27 C (ohm/um) | h at 27 C (ohm) | h tc1 (1/K) | k (1/V) | largest residual |" "|---|---|---|---|---|---|---|"
     dict for {name parts} $data {
         dict for {width fit} [dict get $parts res fit] {
-            lappend lines [format "| %s | %s | %.3f | %.3f | %.3e | %.1e |" $name $width \
+            lappend lines [format "| %s | %s | %.3f | %.3f | %.3e | %.3e | %.1e |" $name $width \
                 [lindex [dict get $fit slope] 0] [lindex [dict get $fit intercept] 0] \
-                [lindex [dict get $fit intercept] 1] [dict get $fit residual]]
+                [lindex [dict get $fit intercept] 1] [dict get $fit voltage] [dict get $fit residual]]
         }
     }
     return [join $lines \n]\n
+}
+
+# box tc of the core with an ideal amplifier in ngspice, on a plan, at every corner and in both models
+proc ::antler::sizing::measure {root design corners plan} {
+    set temps [::antler::char::sweep_points {*}[dict get $design tc_sweep]]
+    set span [expr {[lindex $temps end] - [lindex $temps 0]}]
+    set sizes [dict create res_width [dict get $plan width] r1_segments [dict get $plan r1] \
+        r2_segments [dict get $plan r2]]
+    set rows {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach model {0 1} {
+            set run [::antler::checks::run_core $root $design $corner $sizes size_${name}_$model $model]
+            dict set rows $name tc$model [::antler::bandgap::box_tc [dict get $run vref] $span]
+        }
+    }
+    return $rows
 }
 
 # the greatest box tc of the predictions, as {{corner model} tc}
@@ -174,6 +193,7 @@ proc ::antler::sizing::run {root} {
     set data [::antler::char::load [file join $root build char] $names]
     set plan [::antler::bandgap::size $design $data $corners]
     set rows [predictions $design $data $corners $plan]
+    set measured [measure $root $design $corners $plan]
 
     ::antler::design::write [file join $root build design bandgap.sizes.tcl] \
         "generated by antler size from design/bandgap.tcl and build/char; do not edit" \
@@ -181,16 +201,18 @@ proc ::antler::sizing::run {root} {
     set path [file join $root build report sizing.md]
     file mkdir [file dirname $path]
     set channel [open $path w]
-    puts -nonewline $channel [report $design $data $corners $plan $rows]
+    puts -nonewline $channel [report $design $data $corners $plan $rows $measured]
     close $channel
 
     set over {}
-    dict for {name row} $rows {
-        foreach model {0 1} {
-            if {[verdict [dict get $row tc$model] [dict get $design tc_limit]] eq "over"} {
-                lappend over [format "%s %s %.2f ppm/C" $name [model_name $model] [dict get $row tc$model]]
+    foreach source {equations ngspice} table [list $rows $measured] {
+        dict for {name row} $table {
+            foreach model {0 1} {
+                if {[verdict [dict get $row tc$model] [dict get $design tc_limit]] eq "over"} {
+                    lappend over [format "%s %s %s %.2f ppm/C" $source $name [model_name $model] [dict get $row tc$model]]
+                }
             }
         }
     }
-    return [list $plan $over [worst_tc $rows]]
+    return [list $plan $over [worst_tc $rows] [worst_tc $measured]]
 }

@@ -171,6 +171,10 @@ proc ::antler::spice::run {folder deck names} {
     if {$newline < 0} {
         error "ngspice run $folder: the deck has no line after its title"
     }
+    # ngspice takes the first line as the title whatever it holds, so a blank one means a misplaced deck
+    if {[string trim [string range $deck 0 $newline]] eq ""} {
+        error "ngspice run $folder: the deck's title line is empty"
+    }
     set deck "[string range $deck 0 $newline].option seed=$seed\n[string range $deck [expr {$newline + 1}] end]"
     set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel $deck

@@ -54,6 +54,9 @@ def draw(case):
         paint(layout, cell, MET1, box(0, 8, 2, 12))
     if case in ("joined", "covered", "own_cover", "no_pin", "beside", "one_step_over"):
         paint(layout, cell, MET1, box(11, 9.5, 19, 10.5))
+    # a label without a pin shape on the centre tap's metal, drawn ahead of the pin's
+    if case == "island":
+        label(layout, cell, MET1, "vss", 9.5, 9.5, 10.5, 10.5, pin=False)
     label(layout, cell, MET1, "vss", 0, 9, 2, 11, pin=(case != "no_pin"))
     if case == "covered":
         paint(layout, cell, MET3, box(0.5, 0, 1.5, 20))

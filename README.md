@@ -13,10 +13,9 @@ The blocks built so far are the PNP array of the bandgap core, `pnp_array`, and 
 | `make size` | solves the core's resistors into `build/design/bandgap.sizes.tcl` and writes `build/report/sizing.md` |
 | `make predictions` | compares the fits with the card and the committed sizes with ngspice runs of the core, into `build/report/predictions.md` |
 | `make test` | builds, runs the unit tests, the predictions, the net check, the layout check, the delta VEB bench on the extracted PNP array, the ratio bench on the extracted resistor array, and `signoff run signoff/bandgap.toml`, and fails when any of them fails |
-| `make net-check` | checks that every tap of the built PNP array reaches vss in metal and that no pin lies under metal of another net |
-| `make layout-check` | checks every built layout for its dummies and guard rings, found by their devices, as `doc/layout.md` describes |
+| `make net-check` | checks on every built layout that each tap reaches the vss pin in drawn metal, that no other vss label stands apart from it, and that no pin lies under metal of another net |
+| `make layout-check` | checks every built layout for its dummies, guard rings, matching and emitter paths, read from the GDS by devices and connectivity, as `doc/layout.md` describes |
 | `make ratio` | measures R2a, R2b and R1 on the extracted resistor array and compares them with the sizing, into `build/report/ratio_res_array.md` |
-| `make body-tc` | runs the planning deck `char/body_tc.sp` of the second review's first case, outside the tests |
 
 `design/bandgap.sizes.tcl` is generated. Later steps read it rather than the built copy, and `signoff run` fails while the two differ, so a change that moves the sizes is committed with the new file copied from `build/design/`. `make test` runs every part even after one has failed. The unit tests end with a line `N passed, N failed`.
 

@@ -12,7 +12,16 @@ The cell `pnp_array` holds the two bipolar devices of the core. It is drawn by `
 
 Every unit is the kit's fixed device cell for sky130_fd_pr__pnp_05v5_W3p40L3p40, placed with `getcell` as Magic's device generator does. Units are stepped at 6.44 um, the kit generator's own array step, so that neighbours share their collector rings. A metal1 frame over the collector and base rings of every unit joins all bases and collectors, and each dummy's emitter is shorted to its frame.
 
-The emitters leave the array on metal3 columns that run across its full height, one column over each core column. The centre column carries e1 and is tied only at Q1. The two outer columns carry e2. The two rows of Q2 that share the centre column are joined on metal2 to the outer columns. The wiring is therefore mirror-symmetric about both axes of the array.
+The emitters leave the array on metal3 columns that run across its full height, one column over each core column. The centre column carries e1 and is tied only at Q1. The two outer columns carry e2. Each core unit's metal2 pad reaches out over its base rings to two via2 arrays, one on each side of the centre column, 0.8 um by 1.6 um each. A unit under a column of its own net has one metal3 plate across both arrays, joined to the column. The two Q2 units under the e1 column have a plate on each side of it instead, each joined on metal3 to the plate of the Q2 unit beside it, and their rows are joined on metal2 to the outer columns as well. The wiring is therefore mirror-symmetric about both axes of the array.
+
+Every core unit reaches its pin through the same cuts inside its own footprint, so that no unit's emitter path leans on a neighbour's vias.
+
+| Cut | Each of Q1 and the eight Q2 |
+|---|---|
+| licon | 49 |
+| mcon | 36 |
+| via | 49 |
+| via2 | 16 |
 
 A p-tap guard ring 0.6 um wide surrounds the array 1 um outside the units, on diffusion, local interconnect and metal1, and ties the substrate to vss. Metal1 fills the gap between the frame and the ring along the whole of all four sides, so the frame, the ring and the vss pin are one metal1 net. The emitter currents of both branches therefore return to vss in metal rather than through the substrate, which neither LVS nor extraction would show, since Magic treats the substrate as one node.
 
@@ -30,12 +39,22 @@ Every segment is res_xhigh_po, 2.85 um wide, drawn by Magic's sky130 generator a
 
 | Resistor | Segments | Ends |
 |---|---|---|
-| R2a | 18 of 14.96 um and a trim segment of 12.89 um next to va | vref, va |
+| R2a | 18 of 14.95 um and a trim segment of 13.08 um next to va | vref, va |
 | R2b | the same, in the mirror image of R2a | vref, vb |
-| R1 | 2 of 14.96 um in the centre of the row | vb, ve2 |
-| dummies | one of 14.96 um at each end, both heads on vss | vss |
+| R1 | 2 of 14.95 um in the centre of the row | vb, ve2 |
+| dummies | one of 14.95 um at each end, both heads on vss | vss |
 
-Each R2 has a tap after its ninth segment from vref, on ta and tb, for the amplifier's tapped sensing. The segments of R2a sit in the slots that mirror those of R2b about the row's centre, and the order is chosen so that R2a, R2b, the part of each above its tap and the part below it all have their length-weighted centroids near the row's centre. The build fails when a centroid is further off than 0.05 um for a whole resistor or 0.25 um for a part. The drawn order gives 0.027 um for each R2 and 0.185 um and 0.117 um for the parts, and R1 is centred exactly.
+Each R2 has a tap after its ninth segment from vref, on ta and tb, for the amplifier's tapped sensing. The segments of R2a sit in the slots that mirror those of R2b about the row's centre, and the order is chosen so that R2a, R2b, the part of each above its tap and the part below it all have their length-weighted centroids near the row's centre. The build fails when a centroid is further off than 0.05 um for a whole resistor or 0.25 um for a part. The layout check holds the three whole centroids within 0.05 um of each other, which for mirror images means 0.025 um from the centre.
+
+Each slot of R2a lies an odd number of half slots from the centre, so the distances of its 19 segments cannot cancel in full. The trim segments stand 3.5 slots from the centre, where the trim's shortfall against a full segment balances the half slot left over. The drawn order keeps the three centroids within 0.05 um of each other for any trim from 12.22 um to 13.42 um.
+
+| Centroid from the row's centre | Drawn |
+|---|---|
+| R1 | 0 |
+| R2a | +0.011 um |
+| R2b | -0.011 um |
+| part of each R2 above its tap | 0.185 um |
+| part of each R2 below its tap | 0.148 um |
 
 Segments in series join in metal at their heads, so every segment carries the same two heads. Each head's metal1 pad has a metal1 stub to a metal2 track in a channel above or below the row. R2a and R2b start at vref on top and zigzag, and R1 starts on the side where R2b ends, so that each net has its heads in one channel. The tracks are assigned so that each net of R2b lies on the track of its mirror in R2a, unless the two cross the centre. The top channel has 7 tracks and the bottom channel 4.
 
@@ -59,14 +78,24 @@ Both layout scripts write the GDS before the build's DRC count. After a check in
 
 | Check | How | Result |
 |---|---|---|
-| placement | `antler::pnp::check` on the slot map at every build, and on the units read back from the saved layout in `tests/layout.test`, whose roles are compared with those the layout check reads from the emitter nets | Q1 at the centroid of Q2, dummies fill the ring |
+| placement | `antler::pnp::check` on the slot map at every build, and on the units read back from the saved layout in `tests/layout.test`, whose roles are compared with those the layout check reads from the emitter pins | Q1 at the centroid of Q2, dummies fill the ring |
 | build DRC count | Magic's full rules, the style that signoff counts in, at every build | 0 errors |
-| net check | `make net-check` runs `layout/net_check.py` on `build/gds/pnp_array.gds` with KLayout's Python module | every one of the 27 taps reaches vss through contacts and metal, and none of the 3 pins lies under metal of another net |
-| layout check | `make layout-check`, described below | pass |
+| net check | `make net-check`, described below | every one of the 27 taps reaches vss through contacts and metal, and none of the 3 pins lies under metal of another net |
+| layout check | `make layout-check`, described below | pass, Q1 at the array's centre and every emitter path as in the table above |
 | DRC, LVS, extraction | `signoff run signoff/bandgap.toml` | pass, 25 devices and 3 ports, area 1,289.5 um2 |
 | delta VEB | `bin/antler dveb` on `build/extracted/pnp_array.spice`, 2.5 uA into each emitter at 27 C and tt | 54.47 mV against the hand value of 53.79 mV, 1.27% high, within the 3% limit |
 
-The net check knows the sky130 layer stack from tap through met5. It joins shapes only through drawn contacts and vias, never through the substrate or a well, and reports each tap that does not reach the named net, and each pin with metal of another net above it, with its place in um. A missing or unreadable GDS, a missing cell, a net without a label and a cell without a tap each stop it with exit code 2. Two planted faults in `signoff/bandgap.toml` show that it catches both faults on the real array.
+### Net check
+
+`make net-check` runs `layout/net_check.py` with KLayout's Python module on every built layout, and checks each even after one fails. The check knows the sky130 layer stack from tap through met5 and joins shapes only through drawn contacts and vias, never through the substrate or a well.
+
+The named net is the one its pin is on. The pin is the net's label in the cell itself on drawn metal, the first one over a pin shape when there is one. A second label of the same name on a separate net joins nothing in the layout, so the check reports it with its place. It also reports each tap that does not reach the pin's net and each pin with metal of another net above it, with its place in um.
+
+| Exit code | Meaning |
+|---|---|
+| 0 | pass |
+| 1 | at least one fault, each printed with its place |
+| 2 | cannot judge: a missing or unreadable GDS, a missing cell, a net without a label, a cell without a tap, or a crash of the check itself |
 
 ### Resistor array
 
@@ -74,23 +103,70 @@ The net check knows the sky130 layer stack from tap through met5. It joins shape
 |---|---|---|
 | order | `antler::resarray::check` on the order at every build | dummies at both ends, R2b the mirror of R2a, centroids within their limits |
 | build DRC count | Magic's full rules at every build | 0 errors |
-| layout check | `make layout-check` | pass, 42 segments in one row |
-| DRC, LVS, extraction | `signoff run signoff/bandgap.toml`, with wire resistance extracted (`parasitics = "rc"`) | pass, area 5,421.3 um2 |
+| net check | `make net-check` | the ring is the one tap and reaches vss, and none of the 7 pins lies under metal of another net |
+| layout check | `make layout-check` | pass, 42 segments in one row, centroids as in the table above |
+| DRC, LVS, extraction | `signoff run signoff/bandgap.toml`, with wire resistance extracted (`parasitics = "rc"`) | pass, area 5,419.8 um2 |
 | drawn ratio | `make ratio`, described in `doc/predictions.md` | R2a / R1 and R2b / R1 within 0.1% of the target ratio |
 
 LVS merges resistors in series and does not compare resistor bodies, so it cannot see a wrong segment length. The drawn-ratio bench does.
 
 ### Layout check
 
-`layout/layout_check.py` reads a GDS with KLayout's Python module, flattens the named cell and finds the devices by their layers, not by instance or cell names. A PNP unit is a box on the kit's PNP marker layer with its emitter, base and collector, and a res_xhigh_po segment is a poly piece under the poly resistor marker and urpm, whose two heads are the poly outside the marker. Nets come from the drawn contacts and metal only, never from the substrate or a well.
+`layout/layout_check.py` reads a GDS with KLayout's Python module, flattens the named cell and finds the devices by their layers, not by instance or cell names. A PNP unit is a box on the kit's PNP marker layer with its emitter, base and collector, and a resistor segment is a poly piece under the poly resistor marker, whose two heads are the poly outside the marker. A device's kind is the set of implants and markers over it. Nets come from the drawn contacts and metal only, never from the substrate or a well.
+
+Every net is named by its pin, found as the net check finds it. A tie to vss counts only when it reaches the vss pin through drawn shapes, and a second vss label on a separate island is reported. The core's devices are named by the pins they reach.
+
+| Device | Found as |
+|---|---|
+| Q1 | the unit whose emitter reaches e1 |
+| Q2 | the units whose emitters reach e2 |
+| PNP dummy | a unit whose emitter is on vss |
+| R2a | the chain of segments from vref to va, with ta at one of its inner nodes |
+| R2b | the chain of segments from vref to vb, with tb at one of its inner nodes |
+| R1 | the chain of segments from vb to ve2 |
+| resistor dummy | a segment with both heads on vss |
+
+A guard ring is the p-tap outside every well and every PNP unit that surrounds an array or, where none does, the open pieces of tap that lie nearer to it than to any other array and within the reach limit. Each side's band is read from the tap beside the array, so the four sides may differ in width and distance. A side left out takes its outer edge from the sides that still reach past the array, or else from its opposite side, and its width from the opposite side.
 
 | Array | The check fails when |
 |---|---|
-| PNP array | a slot next to a core unit holds no unit, or a unit there has its emitter, base or collector off vss in metal |
+| PNP array | a slot next to a core unit holds no unit, or a dummy has its emitter, base or collector off vss in metal |
+| PNP array | a dummy is not the core units' device or its emitter differs from theirs in width or length |
+| PNP array | not exactly one unit reaches e1, or none reaches e2 |
+| PNP array | Q1 or the centroid of Q2 lies further from the array's centre than the limit |
+| PNP array | Q1 and the eight Q2 do not all have the same count of each cut on their emitter paths, counted on the emitter's net inside the unit from the diffusion up to the pin's metal |
 | resistor row | either end segment is not a dummy with both heads on vss in metal, or a segment is missing inside the row |
-| either | no p-tap polygon with a hole surrounds every device of the array, or a piece of the ring does not reach vss in metal |
+| resistor row | a dummy is not the active segments' device, or differs from them in width or length |
+| resistor row | no chain of segments joins the pins of R1, R2a or R2b, or ta or tb is not on its resistor |
+| resistor row | the length-weighted centroids of R1, R2a and R2b along the row lie further apart than the limit |
+| either | no guard ring surrounds the array, or a piece of it does not reach vss in metal |
+| either | the tap, li1 or metal1 of the ring has a break, a piece without the layer that reaches across the band from its outer to its inner edge |
+| either | a side's licon or mcon row, from one outer corner to the other, leaves a stretch without a cut longer than the limit |
 
-A unit is a dummy when its emitter is on vss. The check prints each fault with its place in um, and ends with a count of units, segments and faults. It exits 1 on a fault and 2 when it cannot judge, which is a missing or unreadable GDS, a missing cell, no vss label or no devices at all. With `--roles` it prints each PNP array's slot map from the emitter nets, which `tests/layout.test` compares with the roles that the instance names give. `tests/layout_check.test` draws small layouts at test time, among them a dummy missing at a corner and at an edge, a cut tie and a ring with a gap of one 5 nm grid step.
+The active devices and the core units that a dummy is compared with are the most common device, width and length among them, so the trim segment does not count.
+
+| Limit | Value | In `layout_check.py` |
+|---|---|---|
+| spread of the centroids of R1, R2a and R2b | 0.05 um | `CENTROID_SPREAD` |
+| Q1 and the centroid of Q2 from the array's centre | 0.05 um | `CENTRE_OFFSET` |
+| a dummy's width and length against the active devices' | 0.01 um | `DUMMY_SIZE` |
+| stretch of a ring side without licon or mcon | 1 um | `CONTACT_GAP` |
+| gap in a ring's tap, li1 or metal1 | none | |
+| neighbours in one row | at most 4 steps apart | `ROW_BREAK` |
+| neighbours with no empty position between | at most 1.5 steps apart | `EMPTY_POSITION` |
+| an open ring piece from the array it belongs to | at most 2 steps | `RING_REACH` |
+
+The check prints each fault with its place in um, and ends with a count of units, segments and faults. With `--roles` it prints each PNP array's slot map from the emitter pins, which `tests/layout.test` compares with the roles that the instance names give.
+
+| Exit code | Meaning |
+|---|---|
+| 0 | pass |
+| 1 | at least one fault |
+| 2 | cannot judge: a missing or unreadable GDS, a missing cell, no vss label, no label for a pin that the devices need, no devices at all, or a crash of the check itself, the imports included |
+
+`tests/layout_check.test` draws small layouts at test time with `tests/cases/draw_layout_cases.py`, each a PNP array and a resistor row in rings whose four sides all differ. They include a case for each fault above, and a case just inside and one just past each limit. `tests/cases/planted_crash.py` runs either check with an exception planted in the import of KLayout, in the netlist extraction or in the printing of the verdict, and the tests hold each to exit code 2.
+
+When a Magic build fails, the Makefile removes the layout of the last good build before Magic starts, and the layout Magic wrote before it failed after it stops. `tests/layout.test` shows both on a copy of the project.
 
 ### Planted faults
 
@@ -102,7 +178,18 @@ A unit is a dummy when its emitter is on vss. The check prints each fault with i
 | pnp_guard_ring_removed | the bottom side of the PNP guard ring left out | `make layout-check`, "PNP array: guard ring is not closed" |
 | res_dummy_removed | the dummy at the left end of the resistor row left out | `make layout-check`, "resistor row: no dummy at the left end" |
 | res_guard_ring_removed | the top side of the resistor row's guard ring left out | `make layout-check`, "resistor row: guard ring is not closed" |
+| res_guard_ring_metal_cut | the metal1 of the resistor ring's right side cut over 1 um, its tap whole | `make layout-check`, "resistor row: guard ring metal1 is broken" |
+| pnp_guard_ring_bare_tap | the right side of the PNP ring drawn as bare tap | `make layout-check`, "PNP array: guard ring li1 is broken" |
+| res_guard_ring_no_contacts | the left side of the resistor ring drawn without licon and mcon | `make layout-check`, "resistor row: guard ring has no licon" |
+| res_dummy_half_length | the left resistor dummy at half the active length | `make layout-check`, "um long, the active segments" |
+| res_dummy_narrow | the left resistor dummy 1.41 um wide | `make layout-check`, "um wide, the active segments" |
+| pnp_via2_left_out | one via2 array of a Q2 unit left out, the unit still on e2 | `make layout-check`, "reaches e2 through" |
+| res_r2_segments_swapped | a segment of R2a and one of R2b swapped after the order check, centroids 0.375 um apart | `make layout-check`, "the centroids of R1, R2a and R2b lie" |
+| pnp_q1_swapped | Q1 and the Q2 above it swapped after the placement check | `make layout-check`, "PNP array: Q1 at" |
+| res_dummy_vss_island | the right resistor dummy tied to its own metal1 island with a second vss label | `make net-check`, "on a net apart from the vss pin" |
 
-The four dummy and ring faults were built in copies of the project, and each passed signoff's drc and lvs there with 0 errors in Magic's full rules, so only the layout check catches them. LVS drops shorted dummies and treats a tap as a wire.
+Every layout fault was built in a copy of the project with `make layout`. Each but res_dummy_vss_island then passed signoff's drc and lvs there, with 0 errors in Magic's full rules at the build, so only the project's own checks catch them. LVS drops shorted dummies, treats a tap as a wire, and accepts a net that is joined through any path. LVS also catches res_dummy_vss_island, as an open vss port.
 
-The figures in the tables come from `make test` run by `.ci/run` on 2026-12-25.
+The swaps of res_r2_segments_swapped and pnp_q1_swapped are made in the layout scripts after the order and placement checks, since the same swaps in `design/res_array.tcl` or `design/pnp_array.tcl` stop the build at those checks.
+
+The figures in the tables come from `make layout`, `make layout-check`, `make net-check`, `make dveb` and `signoff run signoff/bandgap.toml --only drc,lvs` run on 2026-12-25 with the sizes of that day, and the drawn ratio from `make test` run by `.ci/run` on 2026-12-25.
