@@ -379,7 +379,7 @@ The review probed the layout check with small changes to the layout scripts, the
      - The equations' TC was off ngspice by about 1 ppm/C.
      - At the drawn 9.4311 ngspice gave 38.40 ppm/C at ss without the body coefficient, where the report named 37.53 at sf. With the coefficient on the bodies only, ngspice was 0.6 to 1.15 ppm/C under the equations, and ``char/body_tc.sp`` put it on the heads too, at tt only.
      - high
-     - Two causes, each measured by substituting ngspice's own resistances or VEB into the equations at tt. The PNP fit of three currents was up to 10 uV off ngspice between them, about 0.5 ppm/C, and the characterisation now sweeps nine currents with five more terms in the fit. The card sets the body's substrate factor from each segment's foot, which moves with temperature in the core, about 0.4 ppm/C, and the characterisation now measures the body's change per volt of the foot, which the equations apply at each segment's own foot. Model 1 acts on the body's effective length. The deck of the core adds the coefficient under each segment's body at every corner, and ``char/body_tc.sp`` is removed. The ratio is re-solved to 9.4362.
+     - Two causes, each measured at tt by putting ngspice's own resistances and then the refitted PNP into the equations. The PNP fit of three currents was up to 10 uV off ngspice between them, 0.45 ppm/C, and the characterisation now sweeps nine currents with five more terms in the fit. The card sets the body's substrate factor from each segment's foot, which moves with temperature in the core, 0.37 ppm/C, and the characterisation now measures the body's change per volt of the foot, which the equations apply at each segment's own foot. Model 1 acts on the body's effective length. The deck of the core adds the coefficient under each segment's body at every corner, and ``char/body_tc.sp`` is removed. The ratio is re-solved to 9.4362.
      - ``make predictions`` runs the core at all seven corners in both models and holds box TC to the equations within 0.3 ppm/C. The largest difference is 0.16 ppm/C, at ff in model 1. ``measure-ngspice-tt`` in ``tests/bandgap.test`` holds it at tt in both models. ``build/report/sizing.md`` prints the worst corner of the equations, 37.63 ppm/C, and of ngspice, 37.68 ppm/C, both at sf in model 1.
      - fixed
    * - RV6

@@ -112,9 +112,9 @@ proc ::antler::char::pnp_samples {figures temps current} {
 
 # VEB(T, I) = VG0 (1 - T/T0) + VEB0 T/T0 - XTI VT ln(T/T0) + VT (N x + N1 x d + Q x^2)
 #   + VT (Q1 x^2 d + N2 x d^2 + C x^3) + K2 d^2 + K3 d^3, with x = ln(I/I0) and d = (T - T0)/T0.
-# VG0, XTI and IS = I0 exp(-VEB0 / (N VT0)) are the textbook terms. The others take up the card's
-# current gain, its temperature law and the series resistances, which the first six terms leave as
-# about 10 uV between the sampled currents, ten times that at vref.
+# VG0, XTI and IS = I0 exp(-VEB0 / (N VT0)) are the textbook terms. The others take up the rest of the
+# card's dependence on current and temperature, which the first six left up to 10 uV off ngspice
+# between three sampled currents, ten times that at vref.
 proc ::antler::char::pnp_basis {celsius current i0} {
     variable k_over_q
     variable kelvin

@@ -2,7 +2,7 @@
 
 Every figure that the sizing reports and that signoff does not simulate is compared at one point with a hand calculation from the model card or with a second simulation. `make predictions` runs the comparisons on the committed sizes and the characterisation in `build/char/`, writes the table to `build/report/predictions.md`, and fails when any difference is over its limit. `make test` runs it.
 
-The figures below are from `make predictions` with ngspice 45 on the sizes committed in `design/bandgap.sizes.tcl`. The value is the characterisation's fit or the ngspice run, and the reference is the hand calculation or the tool's prediction.
+The figures below are from `make predictions` with ngspice 45 on the sizes committed in `design/bandgap.sizes.tcl`, in `.ci/run` on a clean clone on 2026-12-25. The value is the characterisation's fit or the ngspice run, and the reference is the hand calculation or the tool's prediction.
 
 ## Hand calculations from the card
 
@@ -36,7 +36,7 @@ The fitted XTI is that of VEB against emitter current, which is what the core fo
 | fs | 0 | 36.56 | 36.52 | 0.04 | -0.012% | -0.031% |
 | fs | 1 | 34.29 | 34.24 | 0.04 | -0.012% | -0.033% |
 
-The limits are 0.3 ppm/C of box TC (review row RV5), 0.3% of vref and 1% of branch current, and all are met. The model 1 runs on the earlier sizes, R2/R1 = 9.4311, gave 34.33, 35.68, 33.50, 36.63 and 33.24 ppm/C at tt, ss, ff, sf and fs, the figures of the review's second simulation to within 0.01 ppm/C. A first form of the deck that put one b source at the top of each resistor gave 0.4 to 0.5 ppm/C less on those sizes. It differed from the card in two ways, with no substrate factor on the added part and with the whole change above the top segment, and no run here split the two.
+The limits are 0.3 ppm/C of box TC (review row RV5), 0.3% of vref and 1% of branch current, and all are met. The model 1 runs of `make predictions` on the earlier sizes, R2/R1 = 9.4311, made while this deck was written, gave 34.33, 35.68, 33.50, 36.63 and 33.24 ppm/C at tt, ss, ff, sf and fs, the figures of the review's second simulation to within 0.01 ppm/C. A first form of the deck that put one b source at the top of each resistor gave 0.4 to 0.5 ppm/C less on those sizes. It differed from the card in two ways, with no substrate factor on the added part and with the whole change above the top segment, and no run here split the two.
 
 | Offset gain at tt and 27 C | Value |
 |---|---|

@@ -8,7 +8,7 @@
 | `make size` | `design/bandgap.tcl`, `build/char/` | `build/design/bandgap.sizes.tcl`, `build/report/sizing.md` |
 | `make predictions` | `design/bandgap.sizes.tcl`, `build/char/`, `char/core_ideal.sp`, `char/core_mismatch.sp` | `build/report/predictions.md` |
 
-`make` runs the first two. `make characterise` runs one corner a job with as many jobs as cores, and took 3.3 s on two cores of this machine. `make size` took 23 s there, most of it the equations' sweeps. Every deck runs through the one ngspice runner, in its own folder under `build/run/`, with one thread and seed 1.
+`make` runs the first two. `make characterise` runs one corner a job with as many jobs as cores, and took 3.3 s on two cores of this machine with a fresh `build/`. `make size` took 23 s in the same run, with 14 ngspice runs of the core among it. Every deck runs through the one ngspice runner, in its own folder under `build/run/`, with one thread and seed 1.
 
 ## Characterisation
 
@@ -21,7 +21,7 @@ Each corner's deck loads the kit's process section with the corner's res and cap
     VEB(T, I) = VG0 (1 - T/T0) + VEB0 T/T0 - XTI VT ln(T/T0)
               + VT (N x + N1 x d + Q x² + Q1 x² d + N2 x d² + C x³) + K2 d² + K3 d³
 
-Here x = ln(I/I0), d = (T - T0)/T0, T0 = 300.15 K, I0 is the design current and VT = kT/q. VG0, XTI and IS = I0 exp(-VEB0 / (N VT0)) are the textbook terms, so the curvature term is measured. The other terms take up the card's current gain and its temperature law, the emission coefficient's temperature terms and the series resistances. The step fails when a fit is more than 3 uV off any sample, since a microvolt of ΔVEB is about ten at vref. The fits of `make characterise` are at most 1.7 uV off.
+Here x = ln(I/I0), d = (T - T0)/T0, T0 = 300.15 K, I0 is the design current and VT = kT/q. VG0, XTI and IS = I0 exp(-VEB0 / (N VT0)) are the textbook terms, so the curvature term is measured. The other terms take up the rest of the card's dependence on current and temperature, which the first six left up to 10 uV off ngspice between three sampled currents. The step fails when a fit is more than 3 uV off any sample, since a microvolt of ΔVEB is about ten at vref. The fits of `make characterise` are at most 1.7 uV off.
 
 ### Resistor
 
@@ -48,7 +48,7 @@ Two temperature models of res_xhigh_po are used throughout. Model 0 is the kit a
 
 The gain from offset to vref is the linearised solution of the first two rows. The form 1 + R2/R1 + (R2/R1) VT/(I R2) of the plan leaves out the second factor, about 5% (review row C2).
 
-The equations agree with ngspice runs of the core within 0.16 ppm/C of box TC at every corner in both models, as `doc/predictions.md` shows. Before the PNP's nine currents and the foot's level were taken in, they read 0.7 to 0.9 ppm/C under ngspice (review row RV5). About 0.5 ppm/C of that came from the PNP fit of three currents, which was up to 10 uV off ngspice between them, and about 0.4 ppm/C from the resistors' feet.
+The equations agree with ngspice runs of the core within 0.16 ppm/C of box TC at every corner in both models, as `doc/predictions.md` shows. Before the PNP's nine currents and the foot's level were taken in, they read 0.7 to 0.9 ppm/C under ngspice (review row RV5). At tt, 0.45 ppm/C of that came from the PNP fit of three currents and 0.37 ppm/C from the resistors' feet, found by putting ngspice's own resistances and then the refitted PNP into the equations.
 
 ## Sizing
 
@@ -63,7 +63,7 @@ The resistor share comes from the card's mismatch, 0.0464 / sqrt(w l) for a segm
 
 ### Results
 
-The figures below are from `make size` on the characterisation of `make characterise`, as committed in `design/bandgap.sizes.tcl`. `build/report/sizing.md` holds the full tables, with the fits of every corner. The size step also runs `char/core_ideal.sp` on the solved sizes at every corner in both models, with the body coefficient added under each segment in model 1, and fails when the equations or ngspice give over 40 ppm/C.
+The figures below are from `make size` on the characterisation of `make characterise`, as committed in `design/bandgap.sizes.tcl`, in `.ci/run` on a clean clone on 2026-12-25. `build/report/sizing.md` holds the full tables, with the fits of every corner. The size step also runs `char/core_ideal.sp` on the solved sizes at every corner in both models, with the body coefficient added under each segment in model 1, and fails when the equations or ngspice give over 40 ppm/C.
 
 | Quantity | Value |
 |---|---|
