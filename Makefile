@@ -58,20 +58,14 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/bandgap.toml
 unit:
 	tclsh tests/all.tcl
 
-# every built layout, each checked even after one fails
+# a check on every built layout, each checked even after one fails
+each_layout = status=0; for cell in $(LAYOUTS); do $(PYTHON) $(1) build/gds/$$cell.gds $$cell vss || status=1; done; exit $$status
+
 net-check: layout
-	@status=0; \
-	for cell in $(LAYOUTS); do \
-		$(PYTHON) layout/net_check.py build/gds/$$cell.gds $$cell vss || status=1; \
-	done; \
-	exit $$status
+	@$(call each_layout,layout/net_check.py)
 
 layout-check: layout
-	@status=0; \
-	for cell in $(LAYOUTS); do \
-		$(PYTHON) layout/layout_check.py build/gds/$$cell.gds $$cell vss || status=1; \
-	done; \
-	exit $$status
+	@$(call each_layout,layout/layout_check.py)
 
 dveb: build/extracted/pnp_array.spice
 	bin/antler dveb build/extracted/pnp_array.spice

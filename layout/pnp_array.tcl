@@ -227,9 +227,4 @@ proc build {} {
     return [antler::magic::finish $root pnp_array]
 }
 
-if {[catch {build} result]} {
-    puts stderr "pnp_array layout: $result"
-    exit 1
-}
-puts "pnp_array layout: magic drc errors $result in the full rules"
-quit -noprompt
+antler::magic::run pnp_array

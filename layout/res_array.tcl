@@ -140,9 +140,4 @@ proc build {} {
     return [antler::magic::finish $root res_array]
 }
 
-if {[catch {build} result]} {
-    puts stderr "res_array layout: $result"
-    exit 1
-}
-puts "res_array layout: magic drc errors $result in the full rules"
-quit -noprompt
+antler::magic::run res_array

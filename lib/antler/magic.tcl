@@ -70,6 +70,16 @@ proc ::antler::magic::finish {root name} {
     return $errors
 }
 
+# the layout script's build proc, its count printed, and Magic ended: with status 1 on an error
+proc ::antler::magic::run {name} {
+    if {[catch {uplevel #0 build} result]} {
+        puts stderr "$name layout: $result"
+        exit 1
+    }
+    puts "$name layout: magic drc errors $result in the full rules"
+    quit -noprompt
+}
+
 namespace eval ::antler::magic {
     namespace export paint_box label_port
 }
