@@ -12,16 +12,22 @@ CHAR = $(foreach corner,$(CORNERS),build/char/$(corner)/res.tcl)
 # one job a core, so that the corners are characterised side by side
 MAKEFLAGS += -j$(shell nproc)
 
-LAYOUTS = pnp_array res_array
+LAYOUTS = pnp_array res_array error_amp
 
-.PHONY: all characterise size predictions layout netlist test unit net-check layout-check dveb ratio signoff clean
+# the cells that the net check and the layout check know, each with its ground net and, where it
+# has pfet devices, the net of its n-wells
+CHECKED = pnp_array res_array error_amp
+RAILS_error_amp = vss vdd
+rails = $(or $(RAILS_$(1)),vss)
+
+.PHONY: all characterise size predictions layout netlist test unit net-check layout-check dveb ratio amp signoff clean
 
 all: characterise size layout netlist
 
 characterise: $(CHAR)
 	@test -n "$(CORNERS)" || { echo "no corners: 'bin/antler corners' failed"; exit 1; }
 
-build/char/%/res.tcl: char/pnp.sp char/res.sp $(DESIGN) signoff/bandgap.limits.toml $(LIB)
+build/char/%/res.tcl: char/pnp.sp char/res.sp $(wildcard char/mos*.sp) $(DESIGN) signoff/bandgap.limits.toml $(LIB)
 	bin/antler characterise $*
 
 size: build/design/bandgap.sizes.tcl
@@ -51,6 +57,7 @@ build/cells/%.spice: cells/%.tcl $(LIB)
 
 build/gds/pnp_array.gds build/cells/pnp_array.spice: design/pnp_array.tcl
 build/gds/res_array.gds build/cells/res_array.spice: design/res_array.tcl design/bandgap.sizes.tcl
+build/gds/error_amp.gds build/cells/error_amp.spice: design/error_amp.tcl design/bandgap.sizes.tcl lib/antler/amp.tcl
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/bandgap.toml
 	signoff extract signoff/bandgap.toml $*
@@ -58,8 +65,8 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/bandgap.toml
 unit:
 	tclsh tests/all.tcl
 
-# a check on every built layout, each checked even after one fails
-each_layout = status=0; for cell in $(LAYOUTS); do $(PYTHON) $(1) build/gds/$$cell.gds $$cell vss || status=1; done; exit $$status
+# a check on every checked layout, each checked even after one fails
+each_layout = status=0; $(foreach cell,$(CHECKED),$(PYTHON) $(1) build/gds/$(cell).gds $(cell) $(call rails,$(cell)) || status=1;) exit $$status
 
 net-check: layout
 	@$(call each_layout,layout/net_check.py)
@@ -73,6 +80,17 @@ dveb: build/extracted/pnp_array.spice
 ratio: build/extracted/res_array.spice characterise
 	bin/antler ratio build/extracted/res_array.spice
 
+# the amplifier bench, one Make target a run so that its runs share the cores
+AMP_NETLISTS = build/extracted/error_amp.spice build/extracted/res_array.spice build/extracted/pnp_array.spice
+AMP_RUNS := $(shell bin/antler amp-runs)
+
+amp: $(foreach run,$(AMP_RUNS),build/amp/$(run).tcl)
+	@test -n "$(AMP_RUNS)" || { echo "no runs: 'bin/antler amp-runs' failed"; exit 1; }
+	bin/antler amp $(AMP_NETLISTS)
+
+build/amp/%.tcl: $(AMP_NETLISTS) benches/error_amp.sp design/error_amp.tcl design/bandgap.sizes.tcl signoff/bandgap.limits.toml $(LIB)
+	@bin/antler amp-run $* $(AMP_NETLISTS)
+
 signoff: all
 	signoff run signoff/bandgap.toml
 
@@ -85,6 +103,7 @@ test: all
 	$(MAKE) --no-print-directory layout-check || status=1; \
 	$(MAKE) --no-print-directory dveb || status=1; \
 	$(MAKE) --no-print-directory ratio || status=1; \
+	$(MAKE) --no-print-directory amp || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 

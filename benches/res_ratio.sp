@@ -3,7 +3,7 @@ res_array resistances at the core's operating point
 .include @netlist@
 .temp @temp@
 
-xarray vref ta tb va vb ve2 0 res_array
+xarray vref va vb ve2 0 res_array
 vvref vref 0 dc @vref@
 vva va 0 dc @va@
 vvb vb 0 dc @vb@

@@ -8,3 +8,4 @@ set r1_ohm 21490
 set r2_ohm 202784
 set branch_current 2.535e-06
 set offset_gain 11.460
+set amp_pair_width 33.00

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] pnp_array.tcl]
+source [file join [file dirname [info script]] error_amp.tcl]
 
 set limits_file signoff/bandgap.limits.toml
 set kit sky130A
@@ -39,6 +40,38 @@ set res_length_offset 0.0592
 # body sigma 0.0464 / sqrt(w l), head pair sigma 0.063 / sqrt(w), w and l in um
 set res_body_mismatch 0.0464
 set res_head_mismatch 0.063
+
+# MOS characterisation
+set mos_devices {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
+set mos_lengths {1 2 4 8 16}
+set mos_width 10
+set mos_vds 0.4
+set mos_vgs_sweep {-0.3 1.8 0.01}
+
+# the gm/ID rows run over this current per square. at |VGS| of 1.8 V and |VDS| of 0.4 V the pfet
+# stops short of the top, so the rows end where the sweep does, which must be past the reach
+set mos_current_window {1e-9 100e-6}
+set mos_current_reach 10e-6
+
+# vth as ngspice reports it at a low drain voltage, where every device carries a small current
+set mos_vt_vds 0.05
+set mos_vt_vgs 0.3
+
+# matched pairs with the kit's mismatch at one corner. 200 pairs give each sigma about 5% of its own error
+set mos_mismatch_corner tt
+set mos_pair_ratio 4
+set mos_pair_areas {4 36 256}
+set mos_pairs 200
+set mos_pair_vgs 0.9
+
+# residual of the Pelgrom fits: of delta VT as a share of A_VT, and of delta beta in fraction um,
+# since A_beta may be near zero. each sigma carries 5% of sampling error, and the card scales
+# nfet_01v8's draw by up to 10% with the geometry at 4 um2, so one area may sit 15% off the fit
+set mos_avt_residual_max 0.25
+set mos_abeta_residual_max 5e-3
+
+# A_VT against sqrt(2) sw_mm_vth0 of the card, tight enough to catch a factor of sqrt(2)
+set hand_avt_pct 15.0
 
 # budgets
 set tc_sweep {-40 125 5}

@@ -1,7 +1,5 @@
 # slots left to right: d is a dummy with both heads on vss, aK and bK the K-th segment of
-# R2a and R2b from vref, rK the K-th segment of R1 from vb. R2b mirrors R2a, and the
-# segments of each R2 above and below its tap are spread so that their centroids lie on
-# the row's centre as well
+# R2a and R2b from vref, rK the K-th segment of R1 from vb. R2b mirrors R2a
 set res_order {
     d
     a1 a2 b9 b10 a18 b11 b8 a17 b7 a16 a15 b12 b13 a3 b6 a4 b19 a14 b5
@@ -10,11 +8,8 @@ set res_order {
     d
 }
 
-# segments between vref and the tap of each R2
-set res_tap 9
-
 # the kit generator's own step for 2.85 um segments, 0.48 um apart
 set res_pitch 3.33
 
-# length-weighted centroids from the row's centre, in um
-set res_centroid_limits {whole 0.05 part 0.25}
+# length-weighted centroid of each resistor from the row's centre, in um
+set res_centroid_limit 0.05

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds one row for each finding against the design: the design review of the architecture (DR1 to DR15), its second review (SR1 to SR3), the review of the built stage 1 (R1 to R9), the findings of stages 2 and 3 (C1 to C6), and the review of the first built parts (RV1 to RV9). Each row gives the failing case, the severity, the fix or the reason for none, the test or run that covers the finding, and its state. A finding stays open until the named test or run exists and passes, and an open finding is named on the pending list ``signoff/pending``.
+This table holds one row for each finding against the design: the design review of the architecture (DR1 to DR15), its second review (SR1 to SR3), the review of the built stage 1 (R1 to R9), the findings of stages 2 and 3 (C1 to C6), the review of the first built parts (RV1 to RV9), and the findings of stage 4 (C7 to C12). Each row gives the failing case, the severity, the fix or the reason for none, the test or run that covers the finding, and its state. A finding stays open until the named test or run exists and passes, and an open finding is named on the pending list ``signoff/pending``.
 
 Severity
 --------
@@ -386,9 +386,9 @@ The review probed the layout check with small changes to the layout scripts, the
      - Sensing middle taps breaks the vref sigma budget.
      - With taps part-way up R2, a 1 mV input offset moved vref by 24.2 mV instead of 11.5 mV, and a 20-sample Monte Carlo of the resistors alone gave 15.9 mV of vref sigma against 3.2 mV sensing va and vb.
      - high
-     - The amplifier senses va and vb, and the taps leave the resistor array with stage 4.
-     - None run here. The case is the review's.
-     - open, ``antler:error-amplifier``
+     - The amplifier senses va and vb with a low-density nfet_01v8_lvt pair, whose tail keeps 0.16 V at ss_hot. The taps ta and tb are gone from the resistor array's netlist, layout, layout check and docs, and its ports are vref, va, vb, ve2 and vss.
+     - ``make amp`` holds every device of the extracted amplifier in saturation at ss_cold and ss_hot, the least margin 0.041 V, and gives an input offset sigma of 445 uV in 40 samples against the budget's 524 uV (``doc/error_amp.md``). signoff's lvs matches res_array's five ports. ``netlist-ports`` in ``tests/resarray.test``.
+     - fixed
    * - RV7
      - The emitter paths' wiring takes the TC margin.
      - An unmatched 25 ohm of metal in series with Q2 took ss from 38.4 to 40.8 ppm/C in the review's run.
@@ -400,9 +400,9 @@ The review probed the layout check with small changes to the layout scripts, the
      - The kit's two libraries disagree on the resistor.
      - The library under ``libs.tech/ngspice`` applies the body tc1 of -1.47e-3 and gives 17.9 ppm/C at tt, where the combined library gives 36.6.
      - low
-     - None needed for the design, since that card lies between the two models. Every deck of the project loads the combined library through the one runner.
-     - ``models-kit`` in ``tests/spice.test`` finds the combined library.
-     - met
+     - None needed for the design, since that card lies between the two models. Every deck of the project takes its models from the one runner, which reads the combined library that signoff loads.
+     - ``models-combined``, ``decks-models-field`` and ``corner-models-combined`` in ``tests/decks.test`` hold every deck in ``char/`` and ``benches/`` to the runner's field and every included model file to the combined library's folder. ``loads-caught`` shows the scan finding a deck that loads the other library.
+     - fixed
    * - RV9
      - A jump in the temperature sweep is judged by a wide window.
      - A sweep that lost convergence jumped from 1.2175 V to 1.000 V at 50 C, which a window of 1.0 to 1.4 V does not flag.
@@ -410,3 +410,60 @@ The review probed the layout check with small changes to the layout scripts, the
      - The tc bench compares every point with its neighbour and prints a failing figure on a jump of more than 1%.
      - None run here. The bench follows in stage 5.
      - open, ``bandgap:spec:tc*``
+
+Stage 4 findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 22 7 22 17 10
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - C7
+     - The load mirror takes most of the amplifier's share of the vref sigma budget.
+     - pfet_01v8_lvt has A_VT of 14.6 mV um against 7.8 for nfet_01v8_lvt, and the load's gm/ID is 8.5 against the pair's 24. A load of 230 um² a side gives 0.29 mV at the input, and the plan's 5 mV share allows 0.436 mV with the gain of 11.46, leaving the pair about 0.3 mV before any allowance for the 40-sample check. A load large enough to leave room put the mirror pole low enough to take the gain margin under 10 dB.
+     - medium
+     - The amplifier's share is 6 mV, and the pair is solved for 85% of it. The budget's total is 6.05 mV against the row's 10 mV.
+     - ``make size`` prints the budget in ``build/report/sizing.md``, and ``make amp`` holds the 40-sample sigma to the share. ``solve-load-just-over`` and ``-under`` and ``total-each-share-just-over`` in ``tests/offset.test``.
+     - fixed
+   * - C8
+     - The card's threshold mismatch moves the current factor too.
+     - The card draws only delvto, but BSIM4's mobility depends on the threshold, so a pfet_01v8_lvt pair's Δβ/β follows ΔVT with a correlation of +1.00 and an A_β of 1.95% um. Adding the two terms as independent overstates a pfet's offset in strong inversion.
+     - low
+     - The characterisation fits the correlation rho with the coefficients, and the budget takes it.
+     - ``referred-hand`` and ``referred-whole-correlation`` in ``tests/offset.test``. The 40-sample sigma of ``make amp``, 445 uV, against the budget's 444 uV.
+     - fixed
+   * - C9
+     - The amplifier's bias from the core's current gives the core a second operating point.
+     - In a schematic run with the tail and bias units at W/L = 4 instead of 1, a wider pass device and a larger copy, the operating points at ss_cold and ff_cold held the pass gate at 0.11 and 0.16 V and vref at 1.51 and 1.87 V, with the pair and cascodes in triode. The tail then outruns what the long load can supply, and the loop latches.
+     - high
+     - The tail units match the bias diode and sit in strong inversion, so the latch did not appear in the drawn design. The bench holds every operating point to the working point. The start-up circuit of stage 5 must not drive the core into this state, and its bench must show it.
+     - ``point-vref-high``, ``point-offset`` and ``point-currents-apart`` in ``tests/ampbench.test``, and the working-point row of ``make amp``. The start-up is open as ``antler:start-up``.
+     - open, ``antler:start-up``
+   * - C10
+     - A tight reltol sent ngspice's operating point to its transient fallback, which ended off the working point.
+     - On the rc-extracted amplifier at reltol 1e-7, one Monte Carlo sample failed Newton, gmin and source stepping and reported 202 uV of offset from ngspice's transient operating point, where reltol 1e-6 and 1e-5 gave 11.2 uV.
+     - high
+     - The runner fails a run whose operating point needed the transient fallback. The amplifier bench runs at reltol 1e-6.
+     - ``errors-ngspice`` in ``tests/spice.test`` includes the fallback's note, and ``run-no-convergence`` fails on it.
+     - fixed
+   * - C11
+     - The amplifier's rc extraction does not converge in the bench.
+     - The rc extraction is a mesh of 2,867 resistors up to 26 Gohm. Every operating point needed gmin stepping, each 5 C step of the ss sweep took seconds, and the ss sweep fell back to the transient operating point.
+     - medium
+     - The amplifier is extracted with capacitance only. At ff_hot the two extractions gave input offsets 1.1 uV apart and gain margins 0.001 dB apart. Stage 5 extracts the whole block with rc for the emitter paths, so its benches will meet the same mesh.
+     - ``make amp`` on the c extraction. The comparison at ff_hot was a run made once while the bench was written.
+     - fixed for the amplifier, open for the block as ``antler:bandgap-layout``
+   * - C12
+     - The gain at 1 kHz and the gain margin meet their limits by about 0.3 dB.
+     - With the tail a copy of the PTAT core current, the amplifier's gain-bandwidth is 2.3 times higher at ff_hot than at ss_cold. The gain at 1 kHz is least at ss_cold and the gain margin at ff_hot, and the compensation capacitor sets both. On the extracted amplifier a side of 34 um gave a gain margin of 9.84 dB at ff_hot, and 36 um a gain of 44.98 dB at 1 kHz at ss_cold.
+     - medium
+     - The capacitor's side is 35.3 um, in the window between the two. The stage 5 block adds the wiring and Cf, and its own stability bench repeats the figures.
+     - ``make amp``: 45.31 dB at 1 kHz at ss_cold and a gain margin of 10.30 dB at ff_hot.
+     - fixed

@@ -7,13 +7,13 @@ from fractions import Fraction
 sys.dont_write_bytecode = True
 from crash_exit import install  # noqa: E402
 
-USAGE = "usage: layout_check.py [--roles] GDS CELL NET"
+USAGE = "usage: layout_check.py [--roles] GDS CELL NET [WELL_NET]"
 
 install("layout check")
 
 import klayout.db as db  # noqa: E402
 
-from net_check import CONTACTS, LAYERS, METALS, CannotRun, load, pin_net, um  # noqa: E402
+from net_check import CONTACTS, LAYERS, METALS, CannotRun, load, pin_net, source_drain_layer, um  # noqa: E402
 
 # device layers, GDS layer and datatype
 DEVICE_LAYERS = {
@@ -33,14 +33,19 @@ MARKERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
+    "lvtn": (125, 44),
+    "hvtp": (78, 44),
 }
 TERMINALS = ("emitter", "base", "collector")
 CUTS = ["licon", "mcon", "via", "via2", "via3", "via4"]
 NAMES = {"tap": "tap", "li1": "li1", "met1": "metal1"}
 
-# pins of the core's devices: each emitter's pin, and each resistor's ends and tap
+# pins of the core's devices: each emitter's pin, and each resistor's ends
 EMITTERS = {"q1": "e1", "q2": "e2"}
-RESISTORS = [("R1", "vb", "ve2", None), ("R2a", "vref", "va", "ta"), ("R2b", "vref", "vb", "tb")]
+RESISTORS = [("R1", "vb", "ve2"), ("R2a", "vref", "va"), ("R2b", "vref", "vb")]
+
+# the amplifier's input pair, one side a gate pin
+PAIR = ("inp", "inn")
 
 # limits in um: the spread of the centroids of R1, R2a and R2b along the row, the distance of Q1 and of
 # the centroid of Q2 from the PNP array's centre, a dummy's width and length against the active
@@ -49,6 +54,12 @@ CENTROID_SPREAD = 0.05
 CENTRE_OFFSET = 0.05
 DUMMY_SIZE = 0.01
 CONTACT_GAP = 1.0
+
+# limits in um for the amplifier: the distance between the gate centroids of the two sides of the
+# input pair or of the load, and a side's total gate width against the other side's and a unit's
+# gate length against the others'
+GATE_CENTROID = 0.05
+SIDE_SIZE = 0.01
 
 # limits in steps of the array: a row breaks where neighbours stand further apart than ROW_BREAK,
 # a position between neighbours further apart than EMPTY_POSITION is empty, and an open ring
@@ -97,6 +108,15 @@ def marker_names(names):
     return " ".join(names) or "no marker"
 
 
+# how many of a device's parts, or all of them
+def share(count, total, part):
+    if count == 0:
+        return None
+    if count == total:
+        return f"its {part}" if total == 1 else f"its {part}s"
+    return f"{count} of its {total} {part}s"
+
+
 def most_common(values):
     counts = Counter(values)
     return max(counts, key=lambda value: (counts[value], value))
@@ -112,12 +132,14 @@ class Extraction:
         heads = region(layout, cell, DEVICE_LAYERS["poly"]) - region(layout, cell, DEVICE_LAYERS["polyres"])
         scratch = layout.insert_layer(db.LayerInfo())
         cell.shapes(scratch).insert(heads)
+        diff = source_drain_layer(layout, cell)
 
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         l2n.threads = 1
         self.conductors = {}
         for name, (layer, datatype) in LAYERS.items():
-            self.conductors[name] = l2n.make_layer(layout.layer(layer, datatype), name)
+            index = diff if name == "diff" else layout.layer(layer, datatype)
+            self.conductors[name] = l2n.make_layer(index, name)
         self.conductors["poly"] = l2n.make_layer(scratch, "poly")
         for conductor in self.conductors.values():
             l2n.connect(conductor)
@@ -138,10 +160,12 @@ class Extraction:
             self.pins[name] = (net, metal)
         return self.pins[name]
 
-    def on_net(self, part, conductor):
-        if conductor not in self.net_shapes:
-            self.net_shapes[conductor] = self.l2n.shapes_of_net(self.net, self.conductors[conductor], True)
-        return covered(part, self.net_shapes[conductor])
+    def on_net(self, part, conductor, net=None):
+        net = net or self.net
+        key = (net.cluster_id, conductor)
+        if key not in self.net_shapes:
+            self.net_shapes[key] = self.l2n.shapes_of_net(net, self.conductors[conductor], True)
+        return covered(part, self.net_shapes[key])
 
     def probe(self, part, conductor):
         for polygon in part.each():
@@ -196,6 +220,45 @@ class Segment:
         return (self.body.width(), self.body.height())
 
 
+class Transistor:
+    def __init__(self, outline, fingers, strips, device):
+        self.outline = outline
+        self.fingers = fingers
+        self.strips = strips
+        self.device = device
+        self.kind = "pfet" if "psdm" in device else "nfet" if "nsdm" in device else None
+        self.gates = []
+        self.nets = []
+        self.dummy = False
+
+    @property
+    def width(self):
+        return sum(width for _, width, _ in self.fingers)
+
+    @property
+    def length(self):
+        return most_common(length for _, _, length in self.fingers)
+
+    @property
+    def centre_x(self):
+        return self.outline.center().x
+
+    # the gate area's centroid, and the area
+    def moment(self):
+        area = 0
+        x = y = 0
+        for gate, width, length in self.fingers:
+            weight = width * length
+            middle = centre(gate.bbox())
+            area += weight
+            x += weight * middle[0]
+            y += weight * middle[1]
+        return area, x, y
+
+    def level(self, other):
+        return self.outline.bottom < other.outline.top and other.outline.bottom < self.outline.top
+
+
 class Array:
     def __init__(self, kind, members, frame, devices, step):
         self.kind = kind
@@ -210,17 +273,21 @@ class Array:
 
 
 class Checker:
-    def __init__(self, path, cell_name, net_name):
+    def __init__(self, path, cell_name, net_name, well_name=None):
         self.layout, self.cell, found = load(path, cell_name)
         self.net_name = net_name
+        self.well_name = well_name
         self.extraction = Extraction(self.layout, self.cell, found, net_name)
+        self.well = self.extraction.pin(well_name)[0] if well_name else None
         self.faults = []
         self.units = self.find_units()
         self.segments = self.find_segments()
-        if not self.units and not self.segments:
-            raise CannotRun(f"{cell_name} has no PNP unit and no resistor segment")
+        self.transistors = self.find_transistors()
+        if not self.units and not self.segments and not self.transistors:
+            raise CannotRun(f"{cell_name} has no PNP unit, no resistor segment and no MOS device")
         self.pnp_arrays = self.group_units()
         self.rows = self.group_segments()
+        self.amplifiers = [self.amplifier()] if self.transistors else []
         self.faults += self.matching() if self.segments else []
 
     def where(self, box):
@@ -538,8 +605,8 @@ class Checker:
                               f"the active segments {self.length(length)} um")
         return faults
 
-    # each resistor the chain of segments between its two pins, its tap on that chain, and the
-    # length-weighted centroids of all three close together along the row
+    # each resistor the chain of segments between its two pins, and the length-weighted
+    # centroids of all three close together along the row
     def matching(self):
         faults = []
         links = {}
@@ -554,17 +621,13 @@ class Checker:
             links.setdefault(second, []).append((segment, first))
 
         centroids = []
-        for name, start, end, tap in RESISTORS:
+        for name, start, end in RESISTORS:
             begin = self.extraction.pin(start)[0].cluster_id
             finish = self.extraction.pin(end)[0].cluster_id
             chain = self.chain(links, begin, finish)
             if not chain:
                 faults.append(f"resistor row: no chain of segments joins {start} to {end} for {name}")
                 continue
-            if tap is not None:
-                inner = {net.cluster_id for segment in chain for net in segment.nets} - {begin, finish}
-                if self.extraction.pin(tap)[0].cluster_id not in inner:
-                    faults.append(f"resistor row: pin {tap} is not a tap part-way along {name}")
             weight = sum(segment.size[1] for segment in chain)
             moment = sum(segment.size[1] * Fraction(segment.body.left + segment.body.right, 2) for segment in chain)
             centroids.append((name, moment / weight))
@@ -600,9 +663,222 @@ class Checker:
             chain.append(segment)
         return chain
 
+    # mos devices, one a piece of diffusion with the gates across it, nfet or pfet by its implant.
+    # A gate's length runs between the two strips of diffusion beside it
+    def find_transistors(self):
+        poly = self.shapes("poly")
+        transistors = []
+        for piece in self.shapes("diff").merged().each():
+            area = db.Region(piece)
+            gates = (area & poly).merged()
+            if gates.is_empty():
+                continue
+            strips = (area - poly).merged()
+            fingers = []
+            for gate in sorted(gates.each(), key=lambda gate: (gate.bbox().left, gate.bbox().bottom)):
+                box = gate.bbox()
+                left = db.Region(db.Box(box.left - 1, box.bottom, box.left, box.top))
+                right = db.Region(db.Box(box.right, box.bottom, box.right + 1, box.top))
+                across = not strips.interacting(left).is_empty() and not strips.interacting(right).is_empty()
+                length = box.width() if across else box.height()
+                fingers.append((gate, gate.area() // length, length))
+            pieces = sorted(strips.each(), key=lambda strip: (strip.bbox().left, strip.bbox().bottom))
+            transistor = Transistor(piece.bbox(), fingers, [db.Region(strip) for strip in pieces], self.device(area))
+            transistor.gates = [self.extraction.probe(db.Region(gate), "poly") for gate, _, _ in fingers]
+            transistor.nets = [self.extraction.probe(strip, "diff") for strip in transistor.strips]
+            transistors.append(transistor)
+
+        for transistor in transistors:
+            if transistor.kind is None:
+                self.faults.append(f"MOS device at {self.where(transistor.outline)} has neither nsdm nor psdm")
+                continue
+            gates, strips = self.loose(transistor, self.rail(transistor.kind)[0])
+            transistor.dummy = not gates and not strips
+        return sorted(transistors, key=lambda transistor: (transistor.outline.bottom, transistor.outline.left))
+
+    # nfet devices are held off by the net, pfet devices by the well net
+    def rail(self, kind):
+        if kind != "pfet":
+            return self.extraction.net, self.net_name
+        if self.well is None:
+            raise CannotRun(f"{self.cell.name} has pfet devices and no well net was given")
+        return self.well, self.well_name
+
+    # the gates and diffusion strips of a device that do not reach a net in metal
+    def loose(self, transistor, net):
+        gates = [gate for gate, _, _ in transistor.fingers
+                 if not self.extraction.on_net(db.Region(gate), "poly", net)]
+        strips = [strip for strip in transistor.strips if not self.extraction.on_net(strip, "diff", net)]
+        return gates, strips
+
+    def on_nets(self, transistor):
+        return {net.cluster_id for net in transistor.nets if net is not None}
+
+    # the amplifier: the input pair by the pins on its gates, the load by its drains, the dummies at
+    # the ends of their rows, and one guard ring around all the devices
+    def amplifier(self):
+        frame = db.Box()
+        for transistor in self.transistors:
+            frame += transistor.outline
+        active = [transistor for transistor in self.transistors if transistor.kind and not transistor.dummy]
+
+        pair = []
+        for name in PAIR:
+            net = self.extraction.pin(name)[0]
+            side = [transistor for transistor in active if self.extraction.same(transistor.gates[0], net)]
+            pair.append((name, side))
+        units = [transistor for _, side in pair for transistor in side]
+        outlines = [transistor.outline for transistor in self.transistors]
+        least = min(outline.width() for outline in outlines)
+        step = common_step([transistor.centre_x for transistor in units], least // 2)
+        step = step or max(outline.width() for outline in outlines)
+        array = Array("amplifier", self.transistors, frame, outlines, step)
+
+        for name, side in pair:
+            if not side:
+                array.faults.append(f"input pair: no unit has its gate on {name}")
+        if all(side for _, side in pair):
+            array.faults += self.matched("input pair", pair)
+        array.faults += self.row_dummies("input pair", units)
+        if any(transistor.kind == "pfet" for transistor in self.transistors):
+            array.faults += self.load([transistor for transistor in active if transistor not in units])
+        return array
+
+    # the load: pfet units with a strip on the well net, another off it, and the gate on none of their
+    # own strips, so that diode-connected devices stay out, on two drain nets. The input side is the
+    # one whose drain net shares a device with the load's gate net, through the cascode on that side
+    def load(self, active):
+        well = self.rail("pfet")[0].cluster_id
+        units = []
+        for transistor in active:
+            nets = self.on_nets(transistor)
+            gate = transistor.gates[0]
+            diode = gate is None or gate.cluster_id in nets
+            if transistor.kind == "pfet" and well in nets and nets - {well} and not diode:
+                units.append(transistor)
+        drains = {}
+        for transistor in units:
+            drains.setdefault(tuple(sorted(self.on_nets(transistor) - {well})), []).append(transistor)
+        if len(drains) != 2:
+            return [f"load: the pfet units fed from {self.well_name} drain into {len(drains)} nets, not 2"]
+        faults = []
+        gates = {transistor.gates[0].cluster_id for transistor in units}
+        if len(gates) != 1:
+            faults.append(f"load: the gates of its units are on {len(gates)} nets, not one")
+
+        sides = sorted(drains.items(), key=lambda item: min(transistor.centre_x for transistor in item[1]))
+        others = [transistor for transistor in active if transistor not in units]
+        inputs = [any(set(drain) | gates <= self.on_nets(transistor) for transistor in others) for drain, _ in sides]
+        if inputs.count(True) == 1:
+            names = ["input" if side else "output" for side in inputs]
+        else:
+            names = ["first", "second"]
+        named = [(name, side) for name, (_, side) in zip(names, sides)]
+        faults += self.matched("load", sorted(named, key=lambda side: side[0] != "input"))
+        faults += self.row_dummies("load", units)
+        return faults
+
+    # two sides of equal count and total gate width, one gate length, and one gate centroid
+    def matched(self, name, sides):
+        (first, first_units), (second, second_units) = sides
+        faults = []
+        if len(first_units) != len(second_units):
+            faults.append(f"{name}: the {first} side has {len(first_units)} units and the {second} side "
+                          f"{len(second_units)}")
+        widths = [sum(transistor.width for transistor in side) for _, side in sides]
+        if abs(widths[0] - widths[1]) > self.limit(SIDE_SIZE):
+            faults.append(f"{name}: the {first} side has {self.length(widths[0])} um of gate width and the "
+                          f"{second} side {self.length(widths[1])} um")
+        every = first_units + second_units
+        usual = most_common(transistor.length for transistor in every)
+        for transistor in sorted(every, key=lambda transistor: (transistor.outline.left, transistor.outline.bottom)):
+            if abs(transistor.length - usual) > self.limit(SIDE_SIZE):
+                faults.append(f"{name}: unit at {self.where(transistor.outline)} has gates "
+                              f"{self.length(transistor.length)} um long, the other units {self.length(usual)} um")
+
+        centroids = []
+        for _, side in sides:
+            moments = [transistor.moment() for transistor in side]
+            area = sum(moment[0] for moment in moments)
+            x = sum(moment[1] for moment in moments)
+            y = sum(moment[2] for moment in moments)
+            centroids.append((x / area, y / area))
+        dx = centroids[0][0] - centroids[1][0]
+        dy = centroids[0][1] - centroids[1][1]
+        if dx * dx + dy * dy > self.limit(GATE_CENTROID) ** 2:
+            apart = float(dx * dx + dy * dy) ** 0.5
+            faults.append(f"{name}: the gate centroids of the {first} and {second} sides lie "
+                          f"{self.length(apart)} um apart, over {GATE_CENTROID:.3f} um: "
+                          f"{first} at {self.point(*centroids[0])}, {second} at {self.point(*centroids[1])}")
+        return faults
+
+    # at both ends of each row of units, within EMPTY_POSITION steps, a dummy with every terminal on
+    # the rail and of the device and size of the units on both sides
+    def row_dummies(self, name, units):
+        rows = []
+        for transistor in sorted(units, key=lambda transistor: (transistor.outline.bottom, transistor.outline.left)):
+            for row in rows:
+                if row[0].level(transistor):
+                    row.append(transistor)
+                    break
+            else:
+                rows.append([transistor])
+
+        faults = []
+        for row in rows:
+            row.sort(key=lambda transistor: transistor.centre_x)
+            least = min(transistor.outline.width() for transistor in row)
+            step = common_step([transistor.centre_x for transistor in row], least // 2) or least
+            rail, rail_name = self.rail(row[0].kind)
+            for side, end, sign in (("left", row[0], -1), ("right", row[-1], 1)):
+                beside = [transistor for transistor in self.transistors if transistor not in row
+                          and transistor.level(end) and sign * (transistor.centre_x - end.centre_x) > 0]
+                nearest = min(beside, key=lambda transistor: abs(transistor.centre_x - end.centre_x), default=None)
+                if nearest is None or abs(nearest.centre_x - end.centre_x) > EMPTY_POSITION * step:
+                    faults.append(f"{name}: no dummy at the {side} end of the row, no device stands beside "
+                                  f"the unit at {self.where(end.outline)}")
+                    continue
+                place = self.where(nearest.outline)
+                gates, strips = self.loose(nearest, rail)
+                if len(gates) == len(nearest.fingers) and len(strips) == len(nearest.strips):
+                    faults.append(f"{name}: no dummy at the {side} end of the row, the device beside it at {place} "
+                                  f"is not tied to {rail_name}")
+                    continue
+                parts = [share(len(gates), len(nearest.fingers), "gate"),
+                         share(len(strips), len(nearest.strips), "diffusion strip")]
+                parts = [part for part in parts if part]
+                if parts:
+                    faults.append(f"{name}: dummy at {place} has {' and '.join(parts)} not tied to {rail_name} "
+                                  f"in metal")
+                faults += self.mos_dummy(name, nearest, units)
+        return faults
+
+    # a dummy the device, finger count, total width and length of the active units beside it
+    def mos_dummy(self, name, dummy, units):
+        place = self.where(dummy.outline)
+        device = most_common(transistor.device for transistor in units)
+        fingers = most_common(len(transistor.fingers) for transistor in units)
+        width = most_common(transistor.width for transistor in units)
+        length = most_common(transistor.length for transistor in units)
+        faults = []
+        if dummy.device != device:
+            faults.append(f"{name}: dummy at {place} is not the active units' device, it has "
+                          f"{marker_names(dummy.device)} where they have {marker_names(device)}")
+        if len(dummy.fingers) != fingers:
+            count = len(dummy.fingers)
+            faults.append(f"{name}: dummy at {place} has {count} finger{'' if count == 1 else 's'}, "
+                          f"the active units {fingers}")
+        if self.different(dummy.width, width):
+            faults.append(f"{name}: dummy at {place} is {self.length(dummy.width)} um wide in all, "
+                          f"the active units {self.length(width)} um")
+        if self.different(dummy.length, length):
+            faults.append(f"{name}: dummy at {place} has gates {self.length(dummy.length)} um long, "
+                          f"the active units {self.length(length)} um")
+        return faults
+
     # guard rings: p-tap outside every well and every pnp unit
     def find_rings(self):
-        arrays = self.pnp_arrays + self.rows
+        arrays = self.pnp_arrays + self.rows + self.amplifiers
         units = db.Region()
         for unit in self.units:
             units.insert(unit.marker)
@@ -615,13 +891,14 @@ class Checker:
             for device in array.devices:
                 devices[-1].insert(device)
 
+        # a piece surrounds an array when its outline does, so that a spine across the array is part of its ring
         loose = []
         for piece in pieces.each():
             enclosed = False
-            for hole in range(piece.holes()):
-                inside = db.Region(db.Polygon(list(piece.each_point_hole(hole))))
+            if piece.holes():
+                outline = db.Region(db.Polygon(list(piece.each_point_hull())))
                 for array, enclosing in zip(arrays, devices):
-                    if (enclosing - inside).is_empty():
+                    if (enclosing - outline).is_empty():
                         array.closed.append(piece)
                         enclosed = True
             if not enclosed:
@@ -675,11 +952,26 @@ class Checker:
             "bottom": (box.bottom < frame.bottom, db.Box(frame.left, box.bottom, frame.right, frame.bottom)),
             "top": (box.top > frame.top, db.Box(frame.left, frame.top, frame.right, box.top)),
         }
+        # tap that reaches on to the frame is a spine or a tie, not the side, so its rows or columns
+        # are left out
+        frame_edges = {
+            "left": db.Box(frame.left - 1, frame.bottom, frame.left, frame.top),
+            "right": db.Box(frame.right, frame.bottom, frame.right + 1, frame.top),
+            "bottom": db.Box(frame.left, frame.bottom - 1, frame.right, frame.bottom),
+            "top": db.Box(frame.left, frame.top, frame.right, frame.top + 1),
+        }
         sides = {}
         for side, (beyond, strip) in strips.items():
             if not beyond:
                 continue
-            found = (ring & db.Region(strip)).bbox()
+            part = ring & db.Region(strip)
+            for spur in (part & db.Region(frame_edges[side])).each():
+                reach = spur.bbox()
+                if side in ("left", "right"):
+                    part -= db.Region(db.Box(strip.left, reach.bottom, strip.right, reach.top))
+                else:
+                    part -= db.Region(db.Box(reach.left, strip.bottom, reach.right, strip.top))
+            found = part.bbox()
             if found.empty():
                 continue
             if side == "left":
@@ -771,7 +1063,7 @@ class Checker:
     def run(self):
         self.find_rings()
         faults = self.extraction.faults + self.faults
-        for array in self.pnp_arrays + self.rows:
+        for array in self.pnp_arrays + self.rows + self.amplifiers:
             faults += array.faults + self.ring_faults(array)
         return faults
 
@@ -797,12 +1089,13 @@ class Checker:
 def main(arguments):
     options = [argument for argument in arguments if argument.startswith("--")]
     operands = [argument for argument in arguments if not argument.startswith("--")]
-    if len(operands) != 3 or any(option != "--roles" for option in options):
+    if len(operands) not in (3, 4) or any(option != "--roles" for option in options):
         print(USAGE, file=sys.stderr)
         return 2
-    path, cell_name, net_name = operands
+    path, cell_name, net_name = operands[:3]
+    well_name = operands[3] if len(operands) == 4 else None
     try:
-        checker = Checker(path, cell_name, net_name)
+        checker = Checker(path, cell_name, net_name, well_name)
         if options:
             print(checker.roles())
             return 0
@@ -814,8 +1107,9 @@ def main(arguments):
     for fault in faults:
         print(f"{cell_name} layout check: {fault}")
     verdict = "fail" if faults else "pass"
+    mos = f"{len(checker.transistors)} MOS devices, " if checker.transistors else ""
     print(f"{cell_name} layout check: {len(checker.units)} PNP units in {len(checker.pnp_arrays)} arrays, "
-          f"{len(checker.segments)} resistor segments in {len(checker.rows)} rows, "
+          f"{len(checker.segments)} resistor segments in {len(checker.rows)} rows, {mos}"
           f"{len(faults)} faults: {verdict}")
     return 1 if faults else 0
 

@@ -45,6 +45,10 @@ CONTACTS = [
 METALS = ["li1", "met1", "met2", "met3", "met4", "met5"]
 LABEL_DATATYPE = 5
 PIN_DATATYPE = 16
+POLY = (66, 20)
+NWELL = (64, 20)
+
+USAGE = "usage: net_check.py GDS CELL NET [WELL_NET]"
 
 
 class CannotRun(Exception):
@@ -96,12 +100,24 @@ def load(path, cell_name):
     return layout, cell, found
 
 
+# diffusion with every gate cut out, so that a transistor's source and drain stay apart. The
+# drawn diffusion runs on under its gates, and read whole it would join them
+def source_drain_layer(layout, cell):
+    diff = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["diff"])))
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(*POLY)))
+    scratch = layout.insert_layer(db.LayerInfo())
+    cell.shapes(scratch).insert(diff - poly)
+    return scratch
+
+
 def extract(layout, cell):
+    diff = source_drain_layer(layout, cell)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     l2n.threads = 1
     regions = {}
     for name, (layer, datatype) in LAYERS.items():
-        regions[name] = l2n.make_layer(layout.layer(layer, datatype), name)
+        index = diff if name == "diff" else layout.layer(layer, datatype)
+        regions[name] = l2n.make_layer(index, name)
         l2n.connect(regions[name])
     for lower, upper in CONTACTS:
         l2n.connect(regions[lower], regions[upper])
@@ -137,19 +153,32 @@ def shapes(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
 
 
-def check(path, cell_name, net_name):
+def check(path, cell_name, net_name, well_name=None):
     layout, cell, found = load(path, cell_name)
     l2n, regions = extract(layout, cell)
 
     net, _, _, faults = pin_net(layout, cell, l2n, regions, found, net_name)
-
-    # every tap reaches the net through contacts and metal, not through the substrate
     taps = shapes(layout, cell, "tap").merged()
     if taps.is_empty():
         raise CannotRun(f"{cell_name} has no tap")
-    loose = (taps - l2n.shapes_of_net(net, regions["tap"], True)).merged()
-    for piece in loose.each():
-        faults.append(f"tap at {um(layout, piece.bbox())} is not joined to {net_name} in metal")
+
+    # every tap reaches its net through contacts and metal, not through the substrate or a well.
+    # With a well net, taps in an n-well reach it and the others reach the net
+    if well_name is None:
+        groups = [("tap", net, net_name, taps)]
+    else:
+        well, _, _, well_faults = pin_net(layout, cell, l2n, regions, found, well_name)
+        faults += well_faults
+        nwell = db.Region(cell.begin_shapes_rec(layout.layer(*NWELL)))
+        groups = [("p-tap", net, net_name, (taps - nwell).merged()),
+                  ("n-tap", well, well_name, (taps & nwell).merged())]
+    for kind, rail, rail_name, pieces in groups:
+        loose = (pieces - l2n.shapes_of_net(rail, regions["tap"], True)).merged()
+        for piece in sorted(loose.each(), key=lambda piece: (piece.bbox().left, piece.bbox().bottom)):
+            faults.append(f"{kind} at {um(layout, piece.bbox())} is not joined to {rail_name} in metal")
+    if well_name is not None:
+        for piece in nwell.merged().not_interacting(taps).each():
+            faults.append(f"n-well at {um(layout, piece.bbox())} has no tap")
 
     # a via stack dropped on a pin from above must meet nothing of another net
     pins = 0
@@ -167,23 +196,25 @@ def check(path, cell_name, net_name):
                 faults.append(f"port {name} pin at {um(layout, pin.bbox())} lies under {upper} "
                               f"of another net at {um(layout, piece.bbox())}")
 
-    return faults, taps.count(), pins
+    counts = ", ".join(f"{pieces.count()} {kind}s" for kind, _, _, pieces in groups)
+    return faults, counts, pins
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        print("usage: net_check.py GDS CELL NET", file=sys.stderr)
+    if len(arguments) not in (3, 4):
+        print(USAGE, file=sys.stderr)
         return 2
-    path, cell_name, net_name = arguments
+    path, cell_name, net_name = arguments[:3]
+    well_name = arguments[3] if len(arguments) == 4 else None
     try:
-        faults, taps, pins = check(path, cell_name, net_name)
+        faults, taps, pins = check(path, cell_name, net_name, well_name)
     except CannotRun as error:
         print(f"{cell_name} net check: {error}", file=sys.stderr)
         return 2
     for fault in faults:
         print(f"{cell_name} net check: {fault}")
     verdict = "fail" if faults else "pass"
-    print(f"{cell_name} net check: {taps} taps, {pins} pins, {len(faults)} faults: {verdict}")
+    print(f"{cell_name} net check: {taps}, {pins} pins, {len(faults)} faults: {verdict}")
     return 1 if faults else 0
 
 

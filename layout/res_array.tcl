@@ -27,14 +27,14 @@ proc track_y {channel track reach} {
 }
 
 proc build {} {
-    global root res_order res_pitch res_tap res_centroid_limits
+    global root res_order res_pitch res_centroid_limit
     global pad_half_width pad_reach implant_half_width stub_width track_width track_pitch track_gap
     global port_length guard_gap guard_width via_inset
 
     set sizes [antler::design::load $root/design/bandgap.sizes.tcl {res_width r1_segments r2_segments}]
     set slots [antler::resarray::segments $res_order $res_pitch $sizes]
-    set offsets [antler::resarray::check $slots $res_tap $res_centroid_limits]
-    set heads [antler::resarray::heads $slots $res_tap]
+    set offsets [antler::resarray::check $slots $res_centroid_limit]
+    set heads [antler::resarray::heads $slots]
     set tracks [antler::resarray::tracks $slots $heads $stub_width $port_length $track_gap]
     set width [dict get $sizes res_width]
 
@@ -124,7 +124,7 @@ proc build {} {
 
     # ports on their tracks, vss on the ring's left side
     set index 1
-    foreach net {vref ta tb va vb ve2} {
+    foreach net {vref va vb ve2} {
         set track [dict get $tracks $net]
         set y [track_y [dict get $track channel] [dict get $track track] $reach]
         set centre [expr {[lindex [dict get $track xs] 0]}]

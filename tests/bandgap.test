@@ -694,7 +694,15 @@ proc report_of {source model value} {
     set equations [dict create tt $row ff_hot $row]
     set ngspice {tt {tc0 30 tc1 30} ff_hot {tc0 30 tc1 30}}
     dict set $source ff_hot tc$model $value
-    antler::sizing::report $design $report_data $corners $plan $equations $ngspice
+    antler::sizing::report [dict merge $design {amp_share_solved 0.85 budget_sigma_amplifier 6e-3}] \
+        $report_data $corners $plan $equations $ngspice $::report_amplifier
+}
+
+set report_amplifier {
+    solved {width 30.00 pair 3e-4 load 2.5e-4 input 3.905e-4 limit 4.45e-4 pair_gmid 24.0 load_gmid 8.5}
+    currents {bias 6.3e-7 tail 1.9e-6 side 9.5e-7}
+    shares {{resistor ratio} 3e-3 {amplifier input pair} 4e-3}
+    limit 0.010 total {total 0.005 verdict within} largest {{amplifier input pair} 4e-3} share 5.2e-4
 }
 
 proc verdicts {text} {
@@ -717,6 +725,13 @@ test report-worst {the report names the worst of the equations and of ngspice ap
     list [regexp -line {^\| worst box tc, equations \| 30\.00 ppm/C at tt, as ngspice evaluates the kit \|$} $text] \
         [regexp -line {^\| worst box tc, ngspice \| 38\.50 ppm/C at ff_hot, with the card's body coefficient \|$} $text]
 } -result {1 1}
+
+test report-budget {the report prints each share of the vref sigma budget, the total against the limit and the pair} -body {
+    set text [report_of equations 0 30.0]
+    list [regexp -line {^\| resistor ratio \| 3\.000 \|$} $text] [regexp -line {^\| amplifier input pair \| 4\.000 \|$} $text] \
+        [regexp -line {^\| all, root sum of squares \| 5\.000, limit 10\.0, within \|$} $text] \
+        [regexp {The largest share is the amplifier input pair\. The pair's units are 30\.00 um wide} $text]
+} -result {1 1 1 1}
 
 test report-garbled {a box tc that is no number fails} -body {
     report_of ngspice 0 3O.0

@@ -5,7 +5,7 @@ set antler [file join $root bin antler]
 set cases [file join $root tests cases]
 source [file join $root tests common.tcl]
 
-set usage "usage: antler corners\n       antler characterise CORNER\n       antler size\n       antler predictions\n       antler dveb NETLIST\n       antler ratio NETLIST\n       antler sim DECK FIGURE..."
+set usage "usage: antler corners\n       antler characterise CORNER\n       antler size\n       antler predictions\n       antler dveb NETLIST\n       antler ratio NETLIST\n       antler amp-runs\n       antler amp-run NAME AMP RES PNP\n       antler amp AMP RES PNP\n       antler sim DECK FIGURE..."
 
 proc antler {args} {
     global antler
@@ -71,6 +71,29 @@ test dveb-one-to-seven {a 1:7 array fails the bench at 50.3 mV} -body {
 } -match glob -result {1 {pnp_array delta VEB: 50.* mV * hand value 53.785 mV, -*: fail}}
 
 # ratio
+test amp-arguments {amp with two netlists or four prints the usage and exits 2} -body {
+    list [antler amp a b] [antler amp a b c d]
+} -result [list [list 2 $usage] [list 2 $usage]]
+
+test amp-runs {the bench's runs are its corners, its sweeps and its samples} -body {
+    lassign [antler amp-runs] code text
+    set names [split [string trim $text] \n]
+    list $code [lrange $names 0 7] [llength $names] [lindex $names end]
+} -result {0 {ac_tt ac_ss_cold ac_ss_hot ac_ff_cold ac_ff_hot sweep_tt sweep_ss_cold sweep_ff_cold} 48 sample_40}
+
+test amp-run-unknown {a run the bench does not have fails} -body {
+    lassign [antler amp-run ac_nokit [file join $root cells error_amp.spice] [file join $root cells res_array.spice] [file join $root cells pnp_array.spice]] code text
+    list $code [string trim $text]
+} -result {1 {antler amp-run: amplifier bench: no run named 'ac_nokit'}}
+
+test amp-run-missing-netlist {a run on a netlist that does not exist fails} -body {
+    lindex [antler amp-run ac_tt [file join $cases nokit_amp.spice] [file join $cases nokit_res.spice] [file join $cases nokit_pnp.spice]] 0
+} -result 1
+
+test amp-missing-netlist {amp on a netlist that does not exist fails and names it} -body {
+    lindex [antler amp [file join $cases nokit_amp.spice] [file join $cases nokit_res.spice] [file join $cases nokit_pnp.spice]] 0
+} -result 1
+
 test ratio-arguments {ratio without a netlist or with two prints the usage and exits 2} -body {
     list [antler ratio] [antler ratio [file join $cases res_array_short_trim.spice] [file join $cases divider.sp]]
 } -result [list [list 2 $usage] [list 2 $usage]]

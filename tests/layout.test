@@ -1,6 +1,7 @@
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib antler design.tcl]
 source [file join $root lib antler pnp.tcl]
 source [file join $root design pnp_array.tcl]
 
@@ -181,5 +182,124 @@ test stale-after-write {a build that fails after writing leaves no layout either
     broken_build after "    return \[antler::magic::finish \$root pnp_array\]\n" \
         "    antler::magic::finish \$root pnp_array\n    error \"planted after the write\"\n"
 } -result {1 0 0}
+
+# the error amplifier as make builds it, its ports from the saved layout and its count from the build's log
+set amp_mag [file join $root build mag error_amp.mag]
+set amp_log [file join $root build log error_amp.magic.log]
+set amp_ports [dict get [antler::design::load [file join $root design error_amp.tcl] {amp_ports}] amp_ports]
+
+proc read_text {path} {
+    if {[catch {open $path r} channel]} {
+        error "amp layout: $path cannot be read"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the labelled ports, in index order and each on metal, against the netlist's
+proc check_ports {path expected} {
+    set ports {}
+    set label {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^[rf]label (\S+) .* (\S+)$} $line - layer name]} {
+            set label [list $name $layer]
+        } elseif {[regexp {^port (\d+) } $line - index]} {
+            if {$label eq {}} {
+                error "amp layout: port $index has no label"
+            }
+            lappend ports [list $index {*}$label]
+            set label {}
+        }
+    }
+    set names {}
+    set index 0
+    foreach port [lsort -integer -index 0 $ports] {
+        lassign $port number name layer
+        if {$number != [incr index]} {
+            error "amp layout: port $index is missing"
+        }
+        if {![regexp {^metal[1-5]$} $layer]} {
+            error "amp layout: port $name is on $layer, not metal"
+        }
+        lappend names $name
+    }
+    if {$names ne $expected} {
+        error "amp layout: ports '$names', not '$expected'"
+    }
+    return $names
+}
+
+proc build_drc {path cell} {
+    if {![regexp -line "^$cell layout: magic drc errors (\\d+) in the full rules\$" [read_text $path] - count]} {
+        error "amp layout: $path holds no drc count of $cell"
+    }
+    return $count
+}
+
+# the built layout with each pair of the mapping replaced
+proc amp_variant {name mapping} {
+    global amp_mag work
+    set text [read_text $amp_mag]
+    foreach {from -} $mapping {
+        if {[string first $from $text] < 0} {
+            error "variant $name: '$from' is not in the built layout"
+        }
+    }
+    set path [file join $work $name.mag]
+    set channel [open $path w]
+    puts -nonewline $channel [string map $mapping $text]
+    close $channel
+    return $path
+}
+
+proc log_variant {name text} {
+    global work
+    set path [file join $work $name.log]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+test amp-ports {the built amplifier labels its six ports on metal in the netlist's order} -body {
+    check_ports $amp_mag $amp_ports
+} -result {vdd vss inp inn out bias}
+
+test amp-drc {the amplifier's build counts no error in Magic's full rules} -body {
+    build_drc $amp_log error_amp
+} -result 0
+
+test amp-port-dropped {a label that is no longer a port fails} -body {
+    check_ports [amp_variant dropped [list "0 bias\nport 6 nsew\n" "0 bias\n"]] $amp_ports
+} -returnCodes error -result {amp layout: ports 'vdd vss inp inn out', not 'vdd vss inp inn out bias'}
+
+test amp-port-gap {a port index left out fails} -body {
+    check_ports [amp_variant gap [list "port 5 nsew\n" ""]] $amp_ports
+} -returnCodes error -result {amp layout: port 5 is missing}
+
+test amp-ports-swapped {inp and inn labelled the other way round fail} -body {
+    check_ports [amp_variant swapped [list " 0 inp\n" " 0 inn\n" " 0 inn\n" " 0 inp\n"]] $amp_ports
+} -returnCodes error -result {amp layout: ports 'vdd vss inn inp out bias', not 'vdd vss inp inn out bias'}
+
+test amp-port-off-metal {a port labelled on local interconnect fails} -body {
+    check_ports [amp_variant off_metal [list "rlabel metal1 " "rlabel locali "]] $amp_ports
+} -returnCodes error -result {amp layout: port vdd is on locali, not metal}
+
+test amp-missing {a missing layout fails} -body {
+    check_ports [file join $work nothere.mag] $amp_ports
+} -returnCodes error -match glob -result {amp layout: * cannot be read}
+
+test amp-drc-count {a count other than 0 is read as it stands} -body {
+    build_drc [log_variant counted "error_amp layout: magic drc errors 3 in the full rules"] error_amp
+} -result 3
+
+test amp-drc-garbled {a log whose count cannot be read fails} -body {
+    build_drc [log_variant garbled "error_amp layout: magic drc errors many in the full rules"] error_amp
+} -returnCodes error -match glob -result {amp layout: * holds no drc count of error_amp}
+
+test amp-drc-other-cell {the count of another cell is not taken for the amplifier's} -body {
+    build_drc [log_variant other "pnp_array layout: magic drc errors 0 in the full rules"] error_amp
+} -returnCodes error -match glob -result {amp layout: * holds no drc count of error_amp}
 
 cleanupTests

@@ -35,8 +35,16 @@ exec $python [file join $cases draw_layout_cases.py] $work \
     res_ring_contacts_in res_ring_contacts_out res_reach_in res_reach_out res_dummy_short \
     res_dummy_narrow res_dummy_device res_dummy_long_in res_dummy_long_out res_dummy_wide_in \
     res_dummy_wide_out res_swapped res_centroid_in res_centroid_out res_break_in res_break_out \
-    res_spacing_in res_spacing_out res_dummy_island res_taps_swapped res_ring_notch no_label \
+    res_spacing_in res_spacing_out res_dummy_island res_ring_notch no_label \
     no_devices no_emitter_pin 2>@1
+
+# small amplifiers drawn at test time, an input pair quad and a load row in one ring
+exec $python [file join $cases draw_amp_cases.py] $work \
+    amp_whole amp_swapped amp_centroid_in amp_centroid_out amp_unit_missing amp_width_in amp_width_out \
+    amp_width_out_inp amp_pair_dummy_missing amp_dummy_far_in amp_dummy_far_out amp_dummy_narrow \
+    amp_dummy_long_in amp_dummy_long_out amp_dummy_fingers amp_dummy_device amp_dummy_gate_untied \
+    amp_load_swapped amp_load_dummy_missing amp_load_dummy_untied amp_ring_gap amp_ring_side \
+    amp_no_pair_label 2>@1
 
 proc drawn {name} {
     global work
@@ -52,6 +60,14 @@ test built-array {the built PNP array passes} -body {
 test built-row {the built resistor row passes} -body {
     layout_check [file join $root build gds res_array.gds] res_array vss
 } -result {0 {res_array layout check: 0 PNP units in 0 arrays, 42 resistor segments in 1 rows, 0 faults: pass}}
+
+test built-amp {the built amplifier passes} -body {
+    layout_check [file join $root build gds error_amp.gds] error_amp vss vdd
+} -result {0 {error_amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 25 MOS devices, 0 faults: pass}}
+
+test built-amp-no-well {the built amplifier without its well net cannot pass} -body {
+    layout_check [file join $root build gds error_amp.gds] error_amp vss
+} -result {2 {error_amp layout check: error_amp has pfet devices and no well net was given}}
 
 test built-roles {the roles read from the built array's emitter pins are the design's map} -body {
     layout_check --roles [file join $root build gds pnp_array.gds] pnp_array vss
@@ -340,11 +356,124 @@ test res-dummy-island {a dummy tied to its own island with a second vss label fa
 block layout check: resistor row: no dummy at the right end, the end segment at (66.000, 0.000) to (67.000, 12.000) um is not tied to vss
 block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 2 faults: fail}}
 
-test res-taps-swapped {the pins ta and tb swapped each fail off their resistor} -body {
-    layout_check [drawn res_taps_swapped] block vss
-} -result {1 {block layout check: resistor row: pin ta is not a tap part-way along R2a
-block layout check: resistor row: pin tb is not a tap part-way along R2b
-block layout check: 25 PNP units in 1 arrays, 8 resistor segments in 1 rows, 2 faults: fail}}
+test amp-whole {a quad and a load row with their dummies, in a ring with a spine, pass} -body {
+    layout_check [drawn amp_whole] amp vss vdd
+} -result {0 {amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 0 faults: pass}}
+
+test amp-swapped {an A and a B unit swapped in one row fail on the gate centroids} -body {
+    layout_check [drawn amp_swapped] amp vss vdd
+} -result {1 {amp layout check: input pair: the gate centroids of the inp and inn sides lie 4.600 um apart, over 0.050 um: inp at (2.300, 0.000) um, inn at (-2.300, 0.000) um
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 1 faults: fail}}
+
+test amp-centroid-in {gate centroids 0.050 um apart pass} -body {
+    layout_check [drawn amp_centroid_in] amp vss vdd
+} -result {0 {amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 0 faults: pass}}
+
+test amp-centroid-out {gate centroids 0.055 um apart fail} -body {
+    layout_check [drawn amp_centroid_out] amp vss vdd
+} -result {1 {amp layout check: input pair: the gate centroids of the inp and inn sides lie 0.055 um apart, over 0.050 um: inp at (0.055, 0.000) um, inn at (0.000, 0.000) um
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 1 faults: fail}}
+
+test amp-unit-missing {a B unit left out fails on the count, the width, the centroids and the empty place} -body {
+    layout_check [drawn amp_unit_missing] amp vss vdd
+} -result {1 {amp layout check: input pair: the inp side has 2 units and the inn side 1
+amp layout check: input pair: the inp side has 8.000 um of gate width and the inn side 4.000 um
+amp layout check: input pair: the gate centroids of the inp and inn sides lie 4.614 um apart, over 0.050 um: inp at (0.000, 0.000) um, inn at (-2.300, -4.000) um
+amp layout check: input pair: no dummy at the right end of the row, no device stands beside the unit at (-4.200, 3.000) to (-0.400, 5.000) um
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 14 MOS devices, 4 faults: fail}}
+
+test amp-width-in {an inn side 0.010 um wider in all passes} -body {
+    layout_check [drawn amp_width_in] amp vss vdd
+} -result {0 {amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 0 faults: pass}}
+
+test amp-width-out {an inn side 0.012 um wider in all fails} -body {
+    layout_check [drawn amp_width_out] amp vss vdd
+} -result {1 {amp layout check: input pair: the inp side has 8.000 um of gate width and the inn side 8.012 um
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 1 faults: fail}}
+
+test amp-width-out-inp {an inp side 0.012 um wider in all fails} -body {
+    layout_check [drawn amp_width_out_inp] amp vss vdd
+} -result {1 {amp layout check: input pair: the inp side has 8.012 um of gate width and the inn side 8.000 um
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 1 faults: fail}}
+
+test amp-pair-dummy-missing {a pair row without its left dummy fails at its end unit} -body {
+    layout_check [drawn amp_pair_dummy_missing] amp vss vdd
+} -result {1 {amp layout check: input pair: no dummy at the left end of the row, no device stands beside the unit at (-4.200, 3.000) to (-0.400, 5.000) um
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 14 MOS devices, 1 faults: fail}}
+
+test amp-dummy-far-in {a dummy one and a half steps from the end unit passes} -body {
+    layout_check [drawn amp_dummy_far_in] amp vss vdd
+} -result {0 {amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 0 faults: pass}}
+
+test amp-dummy-far-out {a dummy 5 nm more than one and a half steps away is not beside the row} -body {
+    layout_check [drawn amp_dummy_far_out] amp vss vdd
+} -result {1 {amp layout check: input pair: no dummy at the right end of the row, no device stands beside the unit at (0.400, 3.000) to (4.200, 5.000) um
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 1 faults: fail}}
+
+test amp-dummy-narrow {a pair dummy of half the units' width fails} -body {
+    layout_check [drawn amp_dummy_narrow] amp vss vdd
+} -result {1 {amp layout check: input pair: dummy at (-8.800, 3.000) to (-5.000, 4.000) um is 2.000 um wide in all, the active units 4.000 um
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 1 faults: fail}}
+
+test amp-dummy-long-in {a pair dummy with gates 0.010 um longer passes} -body {
+    layout_check [drawn amp_dummy_long_in] amp vss vdd
+} -result {0 {amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 0 faults: pass}}
+
+test amp-dummy-long-out {a pair dummy with gates 0.015 um longer fails} -body {
+    layout_check [drawn amp_dummy_long_out] amp vss vdd
+} -result {1 {amp layout check: input pair: dummy at (-8.815, 3.000) to (-4.985, 5.000) um has gates 1.015 um long, the active units 1.000 um
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 1 faults: fail}}
+
+test amp-dummy-fingers {a pair dummy of the units' width in one finger fails} -body {
+    layout_check [drawn amp_dummy_fingers] amp vss vdd
+} -result {1 {amp layout check: input pair: dummy at (-8.000, 3.000) to (-5.800, 7.000) um has 1 finger, the active units 2
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 1 faults: fail}}
+
+test amp-dummy-device {a pair dummy without the units' lvtn fails} -body {
+    layout_check [drawn amp_dummy_device] amp vss vdd
+} -result {1 {amp layout check: input pair: dummy at (-8.800, 3.000) to (-5.000, 5.000) um is not the active units' device, it has nsdm where they have nsdm lvtn
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 1 faults: fail}}
+
+test amp-dummy-gate-untied {a pair dummy whose gates are off vss fails} -body {
+    layout_check [drawn amp_dummy_gate_untied] amp vss vdd
+} -result {1 {amp layout check: input pair: dummy at (-8.800, 3.000) to (-5.000, 5.000) um has its gates not tied to vss in metal
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 1 faults: fail}}
+
+test amp-load-swapped {a P and an N unit of the load swapped fail on the gate centroids} -body {
+    layout_check [drawn amp_load_swapped] amp vss vdd
+} -result {1 {amp layout check: load: the gate centroids of the input and output sides lie 3.000 um apart, over 0.050 um: input at (1.500, 17.000) um, output at (-1.500, 17.000) um
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 1 faults: fail}}
+
+test amp-load-dummy-missing {a load row without its right dummy fails at its end unit} -body {
+    layout_check [drawn amp_load_dummy_missing] amp vss vdd
+} -result {1 {amp layout check: load: no dummy at the right end of the row, no device stands beside the unit at (3.400, 16.000) to (5.600, 18.000) um
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 14 MOS devices, 1 faults: fail}}
+
+test amp-load-dummy-untied {a load dummy whose gate is off vdd fails} -body {
+    layout_check [drawn amp_load_dummy_untied] amp vss vdd
+} -result {1 {amp layout check: load: dummy at (-8.600, 16.000) to (-6.400, 18.000) um has its gate not tied to vdd in metal
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 1 faults: fail}}
+
+test amp-ring-gap {a ring whose tap is cut by one 5 nm step fails at the cut} -body {
+    layout_check [drawn amp_ring_gap] amp vss vdd
+} -result {1 {amp layout check: amplifier: guard ring is not closed, gap at (17.000, 5.000) to (17.600, 5.005) um
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 1 faults: fail}}
+
+test amp-ring-side {a ring without its left side fails on both sides of the spine, and its pair dummies lose vss} -body {
+    layout_check [drawn amp_ring_side] amp vss vdd
+} -result {1 {amp layout check: input pair: no dummy at the left end of the row, the device beside it at (-8.800, -5.000) to (-5.000, -3.000) um is not tied to vss
+amp layout check: input pair: no dummy at the left end of the row, the device beside it at (-8.800, 3.000) to (-5.000, 5.000) um is not tied to vss
+amp layout check: amplifier: guard ring is not closed, gap at (-17.600, -13.000) to (-17.000, -0.300) um
+amp layout check: amplifier: guard ring is not closed, gap at (-17.600, 0.300) to (-17.000, 24.000) um
+amp layout check: amplifier: guard ring li1 is broken on its left side at (-17.600, -13.000) to (-17.000, -0.300) um
+amp layout check: amplifier: guard ring li1 is broken on its left side at (-17.600, 0.300) to (-17.000, 24.000) um
+amp layout check: amplifier: guard ring metal1 is broken on its left side at (-17.600, -13.000) to (-17.000, -0.300) um
+amp layout check: amplifier: guard ring metal1 is broken on its left side at (-17.600, 0.300) to (-17.000, 24.000) um
+amp layout check: amplifier: guard ring has no licon for 13.130 um on its left side, at (-17.600, -13.215) to (-17.000, -0.085) um
+amp layout check: amplifier: guard ring has no licon for 24.130 um on its left side, at (-17.600, 0.085) to (-17.000, 24.215) um
+amp layout check: amplifier: guard ring has no mcon for 13.130 um on its left side, at (-17.600, -13.215) to (-17.000, -0.085) um
+amp layout check: amplifier: guard ring has no mcon for 24.130 um on its left side, at (-17.600, 0.085) to (-17.000, 24.215) um
+amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 12 faults: fail}}
 
 # inputs that leave nothing to judge
 test no-label {a cell without the vss label cannot pass} -body {
@@ -353,11 +482,19 @@ test no-label {a cell without the vss label cannot pass} -body {
 
 test no-devices {a cell with a ring and no devices cannot pass} -body {
     layout_check [drawn no_devices] block vss
-} -result {2 {block layout check: block has no PNP unit and no resistor segment}}
+} -result {2 {block layout check: block has no PNP unit, no resistor segment and no MOS device}}
 
 test no-emitter-pin {PNP units without the e1 label cannot be told apart} -body {
     layout_check [drawn no_emitter_pin] block vss
 } -result {2 {block layout check: block has no label e1 on metal}}
+
+test amp-no-pair-label {an amplifier without the inp label cannot be judged} -body {
+    layout_check [drawn amp_no_pair_label] amp vss vdd
+} -result {2 {amp layout check: amp has no label inp on metal}}
+
+test amp-no-well-label {an amplifier whose well net has no label cannot be judged} -body {
+    layout_check [drawn amp_whole] amp vss vcc
+} -result {2 {amp layout check: amp has no label vcc on metal}}
 
 test no-cell {a GDS without the cell fails} -body {
     layout_check [drawn whole] nosuchcell vss
@@ -384,11 +521,15 @@ test cut-gds {a GDS cut off mid-stream fails} -body {
 
 test usage {a call without its three arguments fails} -body {
     layout_check [drawn whole] block
-} -result {2 {usage: layout_check.py [--roles] GDS CELL NET}}
+} -result {2 {usage: layout_check.py [--roles] GDS CELL NET [WELL_NET]}}
+
+test usage-five {a call with five arguments fails} -body {
+    layout_check [drawn amp_whole] amp vss vdd vdd
+} -result {2 {usage: layout_check.py [--roles] GDS CELL NET [WELL_NET]}}
 
 test usage-option {an unknown option fails} -body {
     layout_check --map [drawn whole] block vss
-} -result {2 {usage: layout_check.py [--roles] GDS CELL NET}}
+} -result {2 {usage: layout_check.py [--roles] GDS CELL NET [WELL_NET]}}
 
 # a crash is exit 2, apart from a pass (0) and a fail (1), wherever it happens
 test crash-import {a check that cannot import KLayout exits 2} -body {

@@ -26,7 +26,8 @@ proc crash {stage args} {
 # small layouts drawn at test time
 file delete -force $work
 exec $python [file join $cases draw_net_cases.py] $work \
-    joined unjoined covered beside one_step_over own_cover twice island no_pin no_tap 2>@1
+    joined unjoined covered beside one_step_over own_cover twice island no_pin no_tap ntap_joined \
+    ntap_unjoined no_ntap through_channel 2>@1
 
 proc drawn {name} {
     global work
@@ -39,7 +40,11 @@ test built-array {the built PNP array has every tap on vss and its pins clear} -
 
 test built-row {the built resistor row has its ring on vss and its pins clear} -body {
     net_check [file join $root build gds res_array.gds] res_array vss
-} -result {0 {res_array net check: 1 taps, 7 pins, 0 faults: pass}}
+} -result {0 {res_array net check: 1 taps, 5 pins, 0 faults: pass}}
+
+test built-amp {the built amplifier has its p-taps on vss, its n-tap on vdd and its pins clear} -body {
+    net_check [file join $root build gds error_amp.gds] error_amp vss vdd
+} -result {0 {error_amp net check: 1 p-taps, 1 n-taps, 6 pins, 0 faults: pass}}
 
 test joined {a tap joined to the ring in metal passes} -body {
     net_check [drawn joined] tiny vss
@@ -86,6 +91,37 @@ test no-pin {a port label without a pin shape fails} -body {
 } -result {1 {tiny net check: port vss on met1 has no pin shape
 tiny net check: 2 taps, 0 pins, 1 faults: fail}}
 
+test through-channel {a tap that reaches vss only through a transistor's source and drain fails} -body {
+    net_check [drawn through_channel] tiny vss
+} -result {1 {tiny net check: tap at (8.000, 8.000) to (12.000, 12.000) um is not joined to vss in metal
+tiny net check: 2 taps, 1 pins, 1 faults: fail}}
+
+test ntap-joined {an n-tap joined to the vdd pin in metal passes with vdd as the well net} -body {
+    net_check [drawn ntap_joined] tiny vss vdd
+} -result {0 {tiny net check: 2 p-taps, 1 n-taps, 2 pins, 0 faults: pass}}
+
+test ntap-unjoined {an n-tap apart from the vdd pin fails at its place} -body {
+    net_check [drawn ntap_unjoined] tiny vss vdd
+} -result {1 {tiny net check: n-tap at (4.000, 14.000) to (6.000, 16.000) um is not joined to vdd in metal
+tiny net check: 2 p-taps, 1 n-taps, 2 pins, 1 faults: fail}}
+
+test ntap-one-net {without a well net, an n-tap must reach the one net as every tap does} -body {
+    net_check [drawn ntap_joined] tiny vss
+} -result {1 {tiny net check: tap at (4.000, 14.000) to (6.000, 16.000) um is not joined to vss in metal
+tiny net check: 3 taps, 2 pins, 1 faults: fail}}
+
+test ntap-well-swapped {taps judged with the two nets swapped fail on every tap} -body {
+    net_check [drawn ntap_joined] tiny vdd vss
+} -result {1 {tiny net check: p-tap at (0.000, 0.000) to (20.000, 20.000) um is not joined to vdd in metal
+tiny net check: p-tap at (8.000, 8.000) to (12.000, 12.000) um is not joined to vdd in metal
+tiny net check: n-tap at (4.000, 14.000) to (6.000, 16.000) um is not joined to vss in metal
+tiny net check: 2 p-taps, 1 n-taps, 2 pins, 3 faults: fail}}
+
+test no-ntap {an n-well without a tap fails with a well net} -body {
+    net_check [drawn no_ntap] tiny vss vdd
+} -result {1 {tiny net check: n-well at (3.000, 13.000) to (7.000, 17.000) um has no tap
+tiny net check: 2 p-taps, 0 n-taps, 2 pins, 1 faults: fail}}
+
 # inputs that leave nothing to judge
 test no-tap {a cell without a tap cannot pass} -body {
     net_check [drawn no_tap] tiny vss
@@ -94,6 +130,10 @@ test no-tap {a cell without a tap cannot pass} -body {
 test no-label {a net without a label cannot pass} -body {
     net_check [drawn joined] tiny vdd
 } -result {2 {tiny net check: tiny has no label vdd on metal}}
+
+test no-well-label {a well net without a label cannot pass} -body {
+    net_check [drawn ntap_joined] tiny vss vcc
+} -result {2 {tiny net check: tiny has no label vcc on metal}}
 
 test no-cell {a GDS without the cell fails} -body {
     net_check [drawn joined] nosuchcell vss
@@ -120,7 +160,11 @@ test cut-gds {a GDS cut off mid-stream fails} -body {
 
 test usage {a call without its three arguments fails} -body {
     net_check [drawn joined] tiny
-} -result {2 {usage: net_check.py GDS CELL NET}}
+} -result {2 {usage: net_check.py GDS CELL NET [WELL_NET]}}
+
+test usage-five {a call with five arguments fails} -body {
+    net_check [drawn ntap_joined] tiny vss vdd vdd
+} -result {2 {usage: net_check.py GDS CELL NET [WELL_NET]}}
 
 # a crash is exit 2, apart from a pass (0) and a fail (1), wherever it happens
 test crash-import {a check that cannot import KLayout exits 2} -body {

@@ -10,9 +10,9 @@ proc near {value expected tolerance} {
 }
 
 set sizes {r1_segments {2 10.0} r2_segments {4 10.0 1 4.0}}
-set limits {whole 0.05 part 1.6}
+set limit 0.05
 
-# a small row: R1 in the centre, R2b the mirror of R2a, and each part of each R2 centred
+# a small row: R1 in the centre, R2b the mirror of R2a, and both R2 centred
 set small {d a1 b2 b4 a5 a3 r1 r2 b3 b5 a4 a2 b1 d}
 proc slots {order} {
     global sizes
@@ -49,63 +49,61 @@ test segments-garbled-sizes {a sizes list that is not count and length pairs fai
 
 # check
 test check-small {the small row passes with R1 on the centre} -body {
-    set offsets [antler::resarray::check [slots $small] 2 $limits]
+    set offsets [antler::resarray::check [slots $small] $limit]
     list [llength $offsets] [dict get $offsets r1]
-} -result {14 0.0}
+} -result {6 0.0}
 
 test check-end {a row that does not end in a dummy fails} -body {
-    antler::resarray::check [slots {d a1 b2 b4 a5 a3 r1 r2 b3 b5 a4 a2 b1}] 2 $limits
+    antler::resarray::check [slots {d a1 b2 b4 a5 a3 r1 r2 b3 b5 a4 a2 b1}] $limit
 } -returnCodes error -result {resistor array: slot 12 at the end of the row is b1, not a dummy}
 
 test check-mirror {R2b that does not mirror R2a fails} -body {
-    antler::resarray::check [slots {d a1 b2 b4 a5 a3 r1 r2 b5 b3 a4 a2 b1 d}] 2 $limits
+    antler::resarray::check [slots {d a1 b2 b4 a5 a3 r1 r2 b5 b3 a4 a2 b1 d}] $limit
 } -returnCodes error -result {resistor array: b5 is in slot 8, not in slot 9 that mirrors a5}
 
 test check-centroid {R2a off the centre fails, in both directions} -body {
-    list [catch {antler::resarray::check [slots {d a1 b2 b5 a4 a3 r1 r2 b3 b4 a5 a2 b1 d}] 2 $limits} left] $left \
-        [catch {antler::resarray::check [slots {d b1 a2 a5 b4 b3 r1 r2 a3 a4 b5 b2 a1 d}] 2 $limits} right] $right
+    list [catch {antler::resarray::check [slots {d a1 b2 b5 a4 a3 r1 r2 b3 b4 a5 a2 b1 d}] $limit} left] $left \
+        [catch {antler::resarray::check [slots {d b1 a2 a5 b4 b3 r1 r2 a3 a4 b5 b2 a1 d}] $limit} right] $right
 } -result {1 {resistor array: the centroid of r2a is -2.4545 um from the row's centre, over 0.05 um} 1 {resistor array: the centroid of r2a is 2.4545 um from the row's centre, over 0.05 um}}
-
-test check-part-limit {a part just over its limit fails, and just under passes} -body {
-    set slots [slots $small]
-    set offset [dict get [antler::resarray::check $slots 2 $limits] r2a_upper]
-    list [expr {abs($offset) > 0}] \
-        [catch {antler::resarray::check $slots 2 [list whole 0.05 part [expr {abs($offset) * 0.999}]]}] \
-        [catch {antler::resarray::check $slots 2 [list whole 0.05 part [expr {abs($offset) * 1.001}]]}]
-} -result {1 1 0}
-
-test check-tap {a tap outside the chain fails} -body {
-    antler::resarray::check [slots $small] 5 $limits
-} -returnCodes error -result {resistor array: tap 5 is not between two of the 5 segments of R2}
 
 test check-committed {the committed order passes for the committed sizes} -body {
     set committed [antler::design::load [file join $root design bandgap.sizes.tcl]]
     set offsets [antler::resarray::check [antler::resarray::segments $res_order $res_pitch $committed] \
-        $res_tap $res_centroid_limits]
+        $res_centroid_limit]
     expr {abs([dict get $offsets r2a]) <= 0.05 && abs([dict get $offsets r2a] + [dict get $offsets r2b]) < 1e-9}
 } -result 1
 
+test check-limit {the committed order fails with its limit just under R2a's offset, and passes just over} -body {
+    set committed [antler::design::load [file join $root design bandgap.sizes.tcl]]
+    set slots [antler::resarray::segments $res_order $res_pitch $committed]
+    set offset [dict get [antler::resarray::check $slots $res_centroid_limit] r2a]
+    list [expr {abs($offset) > 0}] \
+        [catch {antler::resarray::check $slots [expr {abs($offset) * 0.999}]} message] \
+        [string match "resistor array: the centroid of r2a is *" $message] \
+        [catch {antler::resarray::check $slots [expr {abs($offset) * 1.001}]}]
+} -result {1 1 1 0}
+
 # heads
-test heads-chain {R2a runs from vref on top to va, with ta between its second and third segments} -body {
-    set heads [antler::resarray::heads [slots $small] 2]
+test heads-chain {R2a runs from vref on top to va, its inner nodes named by the segments they join} -body {
+    set heads [antler::resarray::heads [slots $small]]
     list [dict get $heads a1] [dict get $heads a2] [dict get $heads a3] [dict get $heads a5]
-} -result {{vref a_1_2} {ta a_1_2} {ta a_3_4} {a_4_5 va}}
+} -result {{vref a_1_2} {a_2_3 a_1_2} {a_2_3 a_3_4} {a_4_5 va}}
 
 test heads-r1 {R1 starts on the side where R2b ends, so vb joins heads of one channel} -body {
-    set heads [antler::resarray::heads [slots $small] 2]
+    set heads [antler::resarray::heads [slots $small]]
     list [dict get $heads b5] [dict get $heads r1] [dict get $heads r2] [dict get $heads d0]
 } -result {{b_4_5 vb} {r_1_2 vb} {r_1_2 ve2} {vss vss}}
 
 test heads-even {with an even count R2 ends on top, and R1 starts there} -body {
     set heads [antler::resarray::heads [antler::resarray::segments {d a1 b2 r1 r2 a2 b1 d} 3.0 \
-        {r1_segments {2 10.0} r2_segments {2 10.0}}] 1]
+        {r1_segments {2 10.0} r2_segments {2 10.0}}]]
     list [dict get $heads b2] [dict get $heads r1]
-} -result {{vb tb} {vb r_1_2}}
+} -result {{vb b_1_2} {vb r_1_2}}
 # tracks
 test tracks-mirror {R2b's nets take the tracks of their R2a mirrors, and nets that overlap take different tracks} -body {
     set committed [antler::design::load [file join $root design bandgap.sizes.tcl]]
     set slots [antler::resarray::segments $res_order $res_pitch $committed]
-    set tracks [antler::resarray::tracks $slots [antler::resarray::heads $slots $res_tap] 1.0 2.0 1.0]
+    set tracks [antler::resarray::tracks $slots [antler::resarray::heads $slots] 1.0 2.0 1.0]
     set span [expr {[dict get [lindex $slots end] x] + [dict get [lindex $slots 0] x]}]
     set a [dict get $tracks a_1_2]
     set b [dict get $tracks b_1_2]
@@ -125,13 +123,13 @@ test tracks-mirror {R2b's nets take the tracks of their R2a mirrors, and nets th
 
 test tracks-crossing {a mirrored pair that crosses the centre takes two tracks} -body {
     set slots [slots $small]
-    set tracks [antler::resarray::tracks $slots [antler::resarray::heads $slots 2] 1.0 2.0 1.0]
+    set tracks [antler::resarray::tracks $slots [antler::resarray::heads $slots] 1.0 2.0 1.0]
     expr {[dict get $tracks a_1_2 track] != [dict get $tracks b_1_2 track]}
 } -result 1
 
 test tracks-short-net {a net of one head spans the port length} -body {
     set slots [slots $small]
-    set va [dict get [antler::resarray::tracks $slots [antler::resarray::heads $slots 2] 1.0 2.0 1.0] va]
+    set va [dict get [antler::resarray::tracks $slots [antler::resarray::heads $slots] 1.0 2.0 1.0] va]
     expr {[dict get $va x1] - [dict get $va x0]}
 } -result 2.0
 
@@ -139,6 +137,11 @@ test tracks-both-sides {a net with heads on both sides of the row fails} -body {
     set slots {{name d0 x 0.0} {name a1 x 3.0} {name d2 x 6.0}}
     antler::resarray::tracks $slots {d0 {vss vss} a1 {vref vref} d2 {vss vss}} 1.0 2.0 1.0
 } -returnCodes error -result {resistor array: net vref has heads on both sides of the row}
+
+test netlist-ports {the netlist's ports are the resistors' ends and vss, and each segment's heads its nodes} -body {
+    set lines [split [antler::resarray::netlist [slots $small] sky130_fd_pr__res_xhigh_po_2p85 test] \n]
+    list [lindex $lines 1] [lsearch -inline $lines "xr_a2 *"] [lindex $lines end-1]
+} -result {{.subckt res_array vref va vb ve2 vss} {xr_a2 a_2_3 a_1_2 vss sky130_fd_pr__res_xhigh_po_2p85 l=10.0} {.ends res_array}}
 
 # netlist, read on its own: each res_xhigh_po line as {end end width length}, the dummies left out
 proc netlist_segments {path} {

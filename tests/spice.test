@@ -56,6 +56,21 @@ test run-seed {a netlist's mismatch draw repeats from run to run} -body {
     list [expr {$first == $second}] [lindex $lines 1]
 } -result {1 {.option seed=1}}
 
+test run-sample-seeds {two samples draw apart, each repeats, and the default seed is left as it was} -body {
+    set two [dict get [antler::spice::run [file join $runs sample_2] [deck runner_seed] {value} 2] value]
+    set three [dict get [antler::spice::run [file join $runs sample_3] [deck runner_seed] {value} 3] value]
+    set again [dict get [antler::spice::run [file join $runs sample_2] [deck runner_seed] {value} 2] value]
+    set default [dict get [antler::spice::run [file join $runs sample_default] [deck runner_seed] {value}] value]
+    set first [dict get [antler::spice::run [file join $runs seed_1] [deck runner_seed] {value}] value]
+    list [expr {$two != $three}] [expr {$two == $again}] [expr {$default == $first}] $antler::spice::seed
+} -result {1 1 1 1}
+
+test run-sample-seed-garbled {a sample seed that is not a positive integer fails} -body {
+    list [catch {antler::spice::run [file join $runs sample_zero] [deck runner_seed] {value} 0} zero] $zero \
+        [catch {antler::spice::run [file join $runs sample_text] [deck runner_seed] {value} two} text] $text
+} -result [list 1 "ngspice run [file join $runs sample_zero]: seed '0' is not a positive integer" \
+    1 "ngspice run [file join $runs sample_text]: seed 'two' is not a positive integer"]
+
 test run-title-only {a deck of a title line alone fails} -body {
     antler::spice::run [file join $runs title_only] "title alone" {value}
 } -returnCodes error -match glob -result {*the deck has no line after its title}
@@ -98,7 +113,7 @@ test run-not-finite {a run whose figure is minus infinity fails} -body {
 test run-no-convergence {a run with no operating point fails} -body {
     antler::spice::run [file join $runs convergence] [deck runner_no_convergence] {vout}
 } -returnCodes error -match glob \
-    -result {*exit 1, ngspice reports 'Error: Transient op failed, timestep too small'*}
+    -result {*exit 1, ngspice reports 'Note: Transient op started'*}
 
 test run-failed-measure {a failed measure fails though the figure is printed} -body {
     antler::spice::run [file join $runs measure] [deck runner_failed_measure] {vout}
@@ -196,11 +211,12 @@ test errors-ngspice {each of ngspice's error lines is found} -body {
         { .meas tran tx when v(a)=2 rise=1 failed!}
         {Error: &nothere: no such variable.}
         {Error: RHS "v(nonode)" invalid}
+        {Note: Transient op started}
     }
     lmap line $lines {
         expr {[llength [antler::spice::errors $line]] == 1 ? "found" : "missed: $line"}
     }
-} -result [lrepeat 20 found]
+} -result [lrepeat 21 found]
 
 test errors-warnings {stepping warnings, notes, titles and echoes are not errors} -body {
     antler::spice::errors [join {
@@ -209,6 +225,7 @@ test errors-warnings {stepping warnings, notes, titles and echoes are not errors
         {Warning: source stepping failed}
         {Warning: singular matrix:  check node b}
         {Note: vnov: has no value, DC 0 assumed}
+        {Note: Transient op finished successfully}
         {Circuit: amplifier offset error bench}
         {offset error budget: no trim step failed}
         {trim code not found in this bench}

@@ -21,9 +21,13 @@ source [file join $::antler::library pnp.tcl]
 source [file join $::antler::library limits.tcl]
 source [file join $::antler::library design.tcl]
 source [file join $::antler::library char.tcl]
+source [file join $::antler::library mos.tcl]
 source [file join $::antler::library bandgap.tcl]
 source [file join $::antler::library sizing.tcl]
 source [file join $::antler::library checks.tcl]
 source [file join $::antler::library resarray.tcl]
+source [file join $::antler::library amp.tcl]
+source [file join $::antler::library offset.tcl]
+source [file join $::antler::library ampbench.tcl]
 
 package provide antler 0.1

@@ -399,7 +399,8 @@ proc ::antler::char::resistance {fit length celsius} {
         + [at_temperature [dict get $fit intercept] $celsius]}]
 }
 
-# both sweeps at one corner, into FOLDER/pnp.tcl and FOLDER/res.tcl
+# every sweep at one corner, into FOLDER/pnp.tcl, res.tcl and mos.tcl, and the MOS pairs into
+# FOLDER/mismatch.tcl at the mismatch corner
 proc ::antler::char::characterise {root design corner folder} {
     dict with design {}
     set models [::antler::spice::corner_models $kit [dict get $corner process] \
@@ -431,6 +432,16 @@ proc ::antler::char::characterise {root design corner folder} {
     set fits [res_voltage $figures $fits $res_widths $res_levels $res_level_length $res_fit_residual_max]
     ::antler::design::write [file join $folder res.tcl] "$stamp (char/res.sp)" \
         [dict create corner $corner current $char_current level $res_level table $table fit $fits]
+
+    set mos [::antler::mos::sweep $root $design $corner $models [file join $runs mos]]
+    ::antler::design::write [file join $folder mos.tcl] "$stamp (char/mos.sp)" \
+        [dict create corner $corner lengths $mos_lengths width $mos_width vds $mos_vds \
+        gmid [dict get $mos gmid] vt [dict get $mos vt]]
+    if {$name eq $mos_mismatch_corner} {
+        set pelgrom [::antler::mos::mismatch $root $design $corner [file join $runs mos_pairs]]
+        ::antler::design::write [file join $folder mismatch.tcl] "$stamp (char/mos_pairs.sp)" \
+            [dict create corner $corner section $mismatch_section pairs $mos_pairs pelgrom $pelgrom]
+    }
 }
 
 proc ::antler::char::read_text {path} {

@@ -119,6 +119,20 @@ proc ::antler::checks::substrate_factor {substrate foot} {
     return [expr {($s1 + $s2 * tanh($s3 * (min(-2.0 * $foot, $s4) + $s5))) / ($s1 + $s2 * tanh($s3 * $s5))}]
 }
 
+# fitted A_VT of each device against the card's pair coefficient, sqrt(2) sw_mm_vth0
+proc ::antler::checks::hand_avt {pelgrom devices card limit corner} {
+    set results {}
+    foreach device $devices {
+        if {![dict exists $pelgrom $device avt]} {
+            error "hand A_VT: the mismatch file has no A_VT of $device"
+        }
+        set reference [expr {sqrt(2.0) * [::antler::mos::card_mismatch $card $device]}]
+        lappend results [compare "A_VT of $device at $corner against sqrt(2) sw_mm_vth0 of the card" \
+            [dict get $pelgrom $device avt] $reference $limit "V um"]
+    }
+    return $results
+}
+
 proc ::antler::checks::run_core {root design corner sizes name {model 0}} {
     dict with design {}
     set models [::antler::spice::corner_models $kit [dict get $corner process] [dict get $corner res] [dict get $corner cap]]
@@ -206,6 +220,12 @@ proc ::antler::checks::run {root} {
         lappend results [compare "XTI of $unit unit(s) at tt against the card" [dict get $pnp $unit xti] \
             [dict get $res_card xti] $hand_xti_pct ""]
     }
+    set mos [::antler::char::load_mos [file join $root build char] $names $mos_mismatch_corner]
+    if {![dict exists $mos $mos_mismatch_corner mismatch]} {
+        error "corner $mos_mismatch_corner of the MOS pairs is not a locked corner"
+    }
+    lappend results {*}[hand_avt [dict get $mos $mos_mismatch_corner mismatch pelgrom] $mos_devices \
+        [::antler::mos::card_path $kit] $hand_avt_pct $mos_mismatch_corner]
 
     # ngspice runs of the core with an ideal amplifier
     set temps [::antler::char::sweep_points {*}$tc_sweep]

@@ -103,3 +103,54 @@ proc ::antler::limits::corner {corners name} {
     }
     error "corner '$name' is not in the limits file"
 }
+
+# the max of one [[spec]] row of a limits file
+proc ::antler::limits::spec_max {path name} {
+    if {![file readable $path]} {
+        error "limits file $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set inside 0
+    set current {}
+    set lines [split $text \n]
+    lappend lines {[[end]]}
+    foreach line $lines {
+        set line [string trim $line]
+        if {[regexp {^\[\[?(\w+)\]\]?$} $line -> table]} {
+            if {$inside && [dict exists $current name]} {
+                lappend rows $current
+            }
+            set inside [expr {$table eq "spec"}]
+            set current {}
+            continue
+        }
+        if {!$inside || ![regexp {^(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            continue
+        }
+        if {[regexp {^"(.*)"$} $value -> text]} {
+            set value $text
+        }
+        dict set current $key $value
+    }
+    set found {}
+    foreach row $rows {
+        if {[dict get $row name] eq $name} {
+            lappend found $row
+        }
+    }
+    if {[llength $found] != 1} {
+        error "limits file $path has [llength $found] spec rows named $name"
+    }
+    set row [lindex $found 0]
+    if {![dict exists $row max]} {
+        error "limits file $path: spec row $name has no max"
+    }
+    set value [dict get $row max]
+    if {![::antler::finite $value]} {
+        error "limits file $path: the max of spec row $name is '$value'"
+    }
+    return $value
+}

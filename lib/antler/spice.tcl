@@ -10,6 +10,8 @@ namespace eval ::antler::spice {
     # ngspice's own error lines, anchored as ngspice prints them, so that no title or echo matches.
     # gmin, source stepping and singular matrix warnings are left out, as ngspice often converges after them.
     # an instance line ignored with a warning is an error, since the run then simulates another circuit.
+    # an operating point that needed ngspice's transient fallback is an error: on the extracted amplifier
+    # at reltol 1e-7 it reported 202 uV of offset where a converged run gives 11 uV.
     variable error_patterns {
         {^Error\M}
         {^ERROR: fatal error}
@@ -22,6 +24,7 @@ namespace eval ::antler::spice {
         {^doAnalyses: }
         {^\w+ simulation\(s\) aborted$}
         {(?i)^\s*\.?meas(ure)?\s.*\sfailed!$}
+        {^Note: Transient op started$}
     }
 }
 
@@ -154,9 +157,16 @@ proc ::antler::spice::errors {text} {
     return $lines
 }
 
-# one deck in its own folder, one thread, fixed seed
-proc ::antler::spice::run {folder deck names} {
-    variable seed
+# one deck in its own folder, one thread, fixed seed. a Monte Carlo of one circuit a run gives
+# each sample its own fixed seed
+proc ::antler::spice::run {folder deck names {sample ""}} {
+    set seed $::antler::spice::seed
+    if {$sample ne ""} {
+        if {![string is integer -strict $sample] || $sample < 1} {
+            error "ngspice run $folder: seed '$sample' is not a positive integer"
+        }
+        set seed $sample
+    }
     variable program
     variable guard_seconds
 

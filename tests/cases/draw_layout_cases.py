@@ -39,22 +39,22 @@ ROW_RING = {"left": (1.0, 0.6), "bottom": (4.3, 0.8), "right": (1.1, 0.7), "top"
 CUT = 0.17
 CUT_PITCH = 0.34
 
-# resistor segments, vertical, in a row to the right of the array: R2a from vref to va with ta
-# between its two segments, R2b from vref to vb with tb, and R1 from vb to ve2
+# resistor segments, vertical, in a row to the right of the array: R2a from vref to va, R2b from
+# vref to vb and R1 from vb to ve2, each of two segments
 ROW_X = 45.0
 STEP = 3.0
 SEGMENT = (1.0, 12.0)
 HEAD = 2.0
 ROW = ["d", "a1", "b1", "r1", "r2", "b2", "a2", "d"]
 HEADS = {
-    "a1": ("vref", "ta"),
-    "a2": ("va", "ta"),
-    "b1": ("vref", "tb"),
-    "b2": ("vb", "tb"),
+    "a1": ("vref", "am"),
+    "a2": ("va", "am"),
+    "b1": ("vref", "bm"),
+    "b2": ("vb", "bm"),
     "r1": ("vb", "rm"),
     "r2": ("ve2", "rm"),
 }
-PINS = ("vref", "va", "vb", "ve2", "ta", "tb")
+PINS = ("vref", "va", "vb", "ve2")
 TRACK_WIDTH = 0.5
 
 # cases that move one piece of the row, in um along the row
@@ -352,8 +352,7 @@ def row(cell, case):
             paint(cell, MET1, x - 0.2, min(pad, y), x + 0.2, max(pad, y))
             paint(cell, VIA, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         if net in PINS:
-            name = {"ta": "tb", "tb": "ta"}.get(net, net) if case == "res_taps_swapped" else net
-            label(cell, MET2, name, x0, y - TRACK_WIDTH / 2, x0 + 0.5, y + TRACK_WIDTH / 2)
+            label(cell, MET2, net, x0, y - TRACK_WIDTH / 2, x0 + 0.5, y + TRACK_WIDTH / 2)
 
     return ring(cell, inner, ROW_RING, case, "res")
 

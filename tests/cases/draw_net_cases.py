@@ -4,7 +4,10 @@ import sys
 
 import klayout.db as db
 
+NWELL = (64, 20)
+DIFF = (65, 20)
 TAP = (65, 44)
+POLY = (66, 20)
 LICON = (66, 44)
 LI1 = (67, 20)
 MCON = (67, 44)
@@ -52,8 +55,32 @@ def draw(case):
         tie(layout, cell, box(8, 8, 12, 12), box(9, 9, 9.17, 9.17))
     else:
         paint(layout, cell, MET1, box(0, 8, 2, 12))
-    if case in ("joined", "covered", "own_cover", "no_pin", "beside", "one_step_over"):
+    if case in ("joined", "covered", "own_cover", "no_pin", "beside", "one_step_over", "ntap_joined",
+                "ntap_unjoined", "no_ntap"):
         paint(layout, cell, MET1, box(11, 9.5, 19, 10.5))
+
+    # an n-well with its tap, and the vdd pin beside it, joined to the tap in metal1 or not
+    if case in ("ntap_joined", "ntap_unjoined", "no_ntap"):
+        paint(layout, cell, NWELL, box(3, 13, 7, 17))
+        if case != "no_ntap":
+            tie(layout, cell, box(4, 14, 6, 16), box(4.9, 14.9, 5.07, 15.07))
+        if case == "ntap_joined":
+            paint(layout, cell, MET1, box(5.5, 14.8, 13, 15.2))
+        paint(layout, cell, MET1, box(12.5, 14, 14.5, 16))
+        label(layout, cell, MET1, "vdd", 12.5, 14, 14.5, 16)
+
+    # the centre tap's metal1 reaches the ring only through a transistor's source and drain
+    if case == "through_channel":
+        paint(layout, cell, DIFF, box(13, 9, 16, 11))
+        paint(layout, cell, POLY, box(14, 8.5, 15, 11.5))
+        for x0, x1 in ((11, 13.9), (15.1, 19)):
+            strip = box(max(x0, 13.1), 9.1, min(x1, 15.9), 10.9)
+            paint(layout, cell, LI1, strip)
+            contact = strip.center()
+            cut = box(contact.x - 0.085, contact.y - 0.085, contact.x + 0.085, contact.y + 0.085)
+            for layer in (LICON, MCON):
+                paint(layout, cell, layer, cut)
+            paint(layout, cell, MET1, box(x0, 9.5, x1, 10.5))
     # a label without a pin shape on the centre tap's metal, drawn ahead of the pin's
     if case == "island":
         label(layout, cell, MET1, "vss", 9.5, 9.5, 10.5, 10.5, pin=False)

@@ -1,10 +1,10 @@
 * res_array with the trim segment of R2a 0.3 um short, so R2a / R1 is about 0.1% low
-.subckt res_array vref ta tb va vb ve2 vss
+.subckt res_array vref va vb ve2 vss
 xr_d0 vss vss vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_a1 vref a_1_2 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_a2 a_2_3 a_1_2 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
-xr_b9 b_8_9 tb vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
-xr_b10 b_10_11 tb vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
+xr_b9 b_8_9 b_9_10 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
+xr_b10 b_10_11 b_9_10 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_a18 a_18_19 a_17_18 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_b11 b_10_11 b_11_12 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_b8 b_8_9 b_7_8 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
@@ -37,8 +37,8 @@ xr_b17 b_16_17 b_17_18 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_a8 a_8_9 a_7_8 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_a11 a_10_11 a_11_12 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_b18 b_18_19 b_17_18 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
-xr_a10 a_10_11 ta vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
-xr_a9 a_8_9 ta vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
+xr_a10 a_10_11 a_9_10 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
+xr_a9 a_8_9 a_9_10 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_b2 b_2_3 b_1_2 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_b1 vref b_1_2 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_d41 vss vss vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500

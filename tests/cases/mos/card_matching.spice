@@ -1,0 +1,6 @@
+* made-up matching constants in the form of the kit's models_global.spice
+.param
++ sw_mm_tox_lv = {3.0e-03*sw_tox_lv_nom} ;  oxide
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 4.000e-03 ;  Nmos VT
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.000e-03 ;  Nmos LowVt VT
++ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.000e-02 ;  Pmos LowVt VT

@@ -2,20 +2,21 @@
 
 antler-bias sizes a SKY130 bandgap reference and the mirror tree that hands its current to other blocks, draws both in Magic, and proves them on the laid-out, extracted blocks. The sizing tool, `antler`, is a Tcl 8.6 package in `lib/antler/` with the entry `bin/antler`. The design is described in `doc/`, its review table is `doc/design_review.rst`, and the specification is `signoff/bandgap.limits.toml`.
 
-The blocks built so far are the PNP array of the bandgap core, `pnp_array`, and its resistor array, `res_array`. The tool characterises the kit's PNP and res_xhigh_po at the seven locked corners and sizes the core's resistors from the bandgap equations, as `doc/sizing.md` describes, and `doc/layout.md` describes both layouts. The core, the amplifier and the mirror tree follow in later stages, and every item not built yet stands in `signoff/pending`.
+The blocks built so far are the PNP array of the bandgap core, `pnp_array`, its resistor array, `res_array`, and its error amplifier, `error_amp`. The tool characterises the kit's PNP, res_xhigh_po and MOS devices at the seven locked corners, sizes the core's resistors from the bandgap equations and the amplifier's input pair from the offset budget, as `doc/sizing.md` describes. `doc/layout.md` describes the three layouts and `doc/error_amp.md` the amplifier and its bench. The assembled core, its start-up, the supply filter and the mirror tree follow in later stages, and every item not built yet stands in `signoff/pending`.
 
 ## Commands
 
 | Command | Does |
 |---|---|
 | `make` | characterises and sizes, draws the layouts into `build/gds/` and types out the netlists into `build/cells/` |
-| `make characterise` | runs the PNP and resistor sweeps at every locked corner into `build/char/`, one corner a job |
-| `make size` | solves the core's resistors into `build/design/bandgap.sizes.tcl` and writes `build/report/sizing.md` |
+| `make characterise` | runs the PNP, resistor and MOS sweeps at every locked corner, and the MOS pairs' Monte Carlo at tt, into `build/char/`, one corner a job |
+| `make size` | solves the core's resistors and the amplifier's input pair into `build/design/bandgap.sizes.tcl` and writes `build/report/sizing.md` |
 | `make predictions` | compares the fits with the card and the committed sizes with ngspice runs of the core, into `build/report/predictions.md` |
-| `make test` | builds, runs the unit tests, the predictions, the net check, the layout check, the delta VEB bench on the extracted PNP array, the ratio bench on the extracted resistor array, and `signoff run signoff/bandgap.toml`, and fails when any of them fails |
-| `make net-check` | checks on every built layout that each tap reaches the vss pin in drawn metal, that no other vss label stands apart from it, and that no pin lies under metal of another net |
+| `make test` | builds, runs the unit tests, the predictions, the net check, the layout check, the delta VEB bench on the extracted PNP array, the ratio bench on the extracted resistor array, the amplifier bench, and `signoff run signoff/bandgap.toml`, and fails when any of them fails |
+| `make net-check` | checks on every built layout that each p-tap reaches the vss pin and each n-tap the vdd pin in drawn metal, that no other label of those nets stands apart from it, and that no pin lies under metal of another net |
 | `make layout-check` | checks every built layout for its dummies, guard rings, matching and emitter paths, read from the GDS by devices and connectivity, as `doc/layout.md` describes |
 | `make ratio` | measures R2a, R2b and R1 on the extracted resistor array and compares them with the sizing, into `build/report/ratio_res_array.md` |
+| `make amp` | runs the amplifier bench on the extracted amplifier and arrays, one Make target a run, and judges it into `build/report/error_amp.md` |
 
 `design/bandgap.sizes.tcl` is generated. Later steps read it rather than the built copy, and `signoff run` fails while the two differ, so a change that moves the sizes is committed with the new file copied from `build/design/`. `make test` runs every part even after one has failed. The unit tests end with a line `N passed, N failed`.
 

@@ -14,10 +14,15 @@ The figures below are from `make predictions` with ngspice 45 on the sizes commi
 | ΔVEB at tt, 27 C and 2.5 uA, against (kT/q) ln 8 | 54.467 mV | 53.785 mV | +1.27% | 3% |
 | XTI of one unit at tt | 4.986 | 5.0 | -0.27% | 15% |
 | XTI of eight units at tt | 5.055 | 5.0 | +1.10% | 15% |
+| A_VT of nfet_01v8 pairs at tt against sqrt(2) sw_mm_vth0 | 4.986 mV um | 4.746 mV um | +5.07% | 15% |
+| A_VT of nfet_01v8_lvt pairs at tt against sqrt(2) sw_mm_vth0 | 7.762 mV um | 7.716 mV um | +0.60% | 15% |
+| A_VT of pfet_01v8_lvt pairs at tt against sqrt(2) sw_mm_vth0 | 14.582 mV um | 15.401 mV um | -5.32% | 15% |
 
 The hand sheet is rsheet / (w - 0.056 um) times the card's substrate factor with the foot at 0.9 V. The hand heads are 2 · 188.2 / (w - 0.056 + 1.41) ohm with the head coefficients at 27 C, less the sheet times the card's length offset of 0.0592 um. The hand k is the slope of the card's substrate factor at 0.9 V over its value there. The deck holds every foot at the same level, so R(l) is a straight line and the heads agree to 0.001%.
 
 The fitted XTI is that of VEB against emitter current, which is what the core forces. The card adds temperature coefficients of the emission coefficient (tnf1, tnf2) and of the current gain (xtb) to its xti of 5.0, and the fit's K2 and K3 terms take up most of their curvature, so the fitted XTI lies near the card's. The limit is set to catch a factor of 2 or a sign.
+
+The A_VT rows are from `bin/antler predictions` on the characterisation of `taskset -c 0,1 make -j2 characterise` with a fresh `build/char/`, on 2026-12-25, a run in which the other rows of this table gave the figures above. The value is the Pelgrom fit of `doc/sizing.md` over 200 pairs at each of three sizes. The reference is sqrt(2) times the card's sw_mm_vth0 of the device, read from the kit's `models_global.spice` at run time, since the card divides one device's draw by sqrt(l w mult) with l and w in um and a pair's difference carries sqrt(2) of it. Each of the three sigmas carries about 5% of sampling error, and the card scales nfet_01v8's draw by 1.10 at the smallest size, which puts its fit 5% above. The limit of 15% catches a factor of sqrt(2), the difference between the pair and the single-device convention.
 
 ## The core with an ideal amplifier
 
@@ -64,11 +69,11 @@ A sigma from 40 samples has a relative standard error of about 11%, so the limit
 
 | Check | Value | Reference | Difference | Limit |
 |---|---|---|---|---|
-| R2a against the sizing | 203,051 ohm | 202,784 ohm | +0.132% | 1% |
-| R2b against the sizing | 203,073 ohm | 202,784 ohm | +0.143% | 1% |
+| R2a against the sizing | 203,046 ohm | 202,784 ohm | +0.130% | 1% |
+| R2b against the sizing | 203,068 ohm | 202,784 ohm | +0.140% | 1% |
 | R1 against the sizing | 21,519.1 ohm | 21,489.7 ohm | +0.137% | 1% |
-| R2a / R1 against the target ratio | 9.43586 | 9.4362 | -0.004% | 0.1% |
-| R2b / R1 against the target ratio | 9.43687 | 9.4362 | +0.007% | 0.1% |
+| R2a / R1 against the target ratio | 9.43563 | 9.4362 | -0.006% | 0.1% |
+| R2b / R1 against the target ratio | 9.43664 | 9.4362 | +0.005% | 0.1% |
 | one segment of R1 against the card | 10,759.5 ohm | 10,743.5 ohm | +0.149% | 1% |
 
 The bias is vref 1.2179 V, va and vb 0.7040 V and ve2 0.6495 V. The hand value of a segment is s l + h from the card's sheet and head equations at 14.95 um, with s and h as in the first table, and the measured one is half of R1. The resistances sit about 0.14% above the prediction, which is the wiring, contacts and vias that the extraction adds, about 15 ohm for each segment. An earlier extraction of the cell without wire resistance, made with `signoff extract` before `parasitics = "rc"` was set, gave R1 within 0.009% of its prediction in the same bench.

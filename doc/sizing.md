@@ -1,14 +1,14 @@
 # Characterisation and sizing
 
-`antler` sizes the bandgap core from the kit's devices as ngspice 45 evaluates them. It measures the PNP and res_xhigh_po at the seven locked corners, fits each, and solves the core's resistors from the bandgap equations with the fits. The sizes go to `build/design/bandgap.sizes.tcl`, and the committed copy `design/bandgap.sizes.tcl` is the one that later steps read. signoff's `[[rebuilt]]` entry holds the two equal.
+`antler` sizes the bandgap core from the kit's devices as ngspice 45 evaluates them. It measures the PNP, res_xhigh_po and three MOS devices at the seven locked corners, fits each, solves the core's resistors from the bandgap equations with the fits, and solves the error amplifier's input pair from the offset budget. The sizes go to `build/design/bandgap.sizes.tcl`, and the committed copy `design/bandgap.sizes.tcl` is the one that later steps read. signoff's `[[rebuilt]]` entry holds the two equal.
 
 | Command | Reads | Writes |
 |---|---|---|
-| `make characterise` | `char/pnp.sp`, `char/res.sp`, `design/bandgap.tcl`, the corners of `signoff/bandgap.limits.toml`, the kit | `build/char/CORNER/pnp.tcl`, `build/char/CORNER/res.tcl` |
-| `make size` | `design/bandgap.tcl`, `build/char/` | `build/design/bandgap.sizes.tcl`, `build/report/sizing.md` |
+| `make characterise` | `char/pnp.sp`, `char/res.sp`, `char/mos.sp`, `char/mos_pairs.sp`, `design/bandgap.tcl`, the corners of `signoff/bandgap.limits.toml`, the kit | `build/char/CORNER/pnp.tcl`, `build/char/CORNER/res.tcl`, `build/char/CORNER/mos.tcl`, `build/char/tt/mismatch.tcl` |
+| `make size` | `design/bandgap.tcl`, `design/error_amp.tcl`, `build/char/` | `build/design/bandgap.sizes.tcl`, `build/report/sizing.md` |
 | `make predictions` | `design/bandgap.sizes.tcl`, `build/char/`, `char/core_ideal.sp`, `char/core_mismatch.sp` | `build/report/predictions.md` |
 
-`make` runs the first two. `make characterise` runs one corner a job with as many jobs as cores, and took 3.3 s on two cores of this machine with a fresh `build/`. `make size` took 23 s in the same run, with 14 ngspice runs of the core among it. Every deck runs through the one ngspice runner, in its own folder under `build/run/`, with one thread and seed 1.
+`make` runs the first two. `make characterise` runs one corner a job with as many jobs as cores. Its time is given with the MOS characterisation below. `make size` took 30 s on this machine on 2026-12-25, with 14 ngspice runs of the core among it. Every deck runs through the one ngspice runner, in its own folder under `build/run/`, with one thread and seed 1.
 
 ## Characterisation
 
@@ -30,6 +30,39 @@ Here x = ln(I/I0), d = (T - T0)/T0, T0 = 300.15 K, I0 is the design current and 
 The card scales the body by a substrate factor of the voltage at the device's second terminal, which in every deck and in the core's netlists is the lower end, the foot. The deck therefore also holds a 20 um segment of each width at 27 C with its foot at 0.5, 0.9 and 1.3 V, and the tool fits the body's change per volt of the foot, k, with the same 0.2% limit on the straight line. It is -5.30e-4 per V at 2.85 um. The core's resistor nodes span about 0.5 to 1.22 V, and their feet move with temperature, so k moves the ratio by about 0.008% over the sweep.
 
 ngspice 45 does not apply the body's temperature coefficient (DR13), so the slope's a comes out below 2e-10 per K and its b below 1e-11 per K². Only the heads change with temperature in simulation.
+
+### MOS
+
+The error amplifier's devices, sky130_fd_pr__nfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt, are characterised for its sizing. `char/mos.sp` holds one device of W = 10 um of each at each length the amplifier may use, 1, 2, 4, 8 and 16 um, with source and body on ground and |VDS| = 0.4 V, at the corner's own temperature. The gate sweeps -0.3 to 1.8 V in 10 mV steps, negated for the pfet. ID and gm are ngspice's own figures of the kit's transistor, `@m...[id]` and `@m...[gm]`, so the simulator's gmin across the drain junction stays out of the current.
+
+Each device and length keeps rows {id_per_square gm_over_id vgs}, where id_per_square is ID L / W in A and vgs is signed as the device sees it, negative for the pfet. The rows run from the last point under 1 nA per square to the first over 100 uA. At |VDS| = 0.4 V the pfet reaches only 24 to 45 uA per square at |VGS| = 1.8 V, so its rows end with the sweep. The step fails when a sweep starts above 1 nA or ends below 10 uA per square, when a gm/ID exceeds q/kT, when the current does not rise from row to row, and on a garbled or missing figure.
+
+The threshold of each device and length is ngspice's vth at |VDS| = 0.05 V and |VGS| = 0.3 V, stored negative for the pfet. The card's mismatch shifts exactly this quantity, so the threshold and its mismatch are read the same way. BSIM4 takes vth from the drain and body voltages alone, and the low gate keeps the series resistance from moving the drain. In runs of the sweep made while the deck was written, vth at |VGS| of 0, 0.3 and 0.6 V agreed within 50 uV at ff_hot and ss_cold.
+
+`char/mos_pairs.sp` runs at the mismatch corner, tt, with the kit's tt_mm section at 27 C. It holds 200 pairs of each device at each of three sizes of W/L = 4, 4/1, 12/3 and 32/8 um, so W L is 4, 36 and 256 um², in one operating point at |VGS| = 0.9 V and |VDS| = 0.4 V. Every instance draws its own threshold. The tool takes ΔVT of a pair as the difference of the two devices' vth. It takes Δβ/β as the difference of their currents over the mean, with the threshold's part, gm/ID times ΔVT, added back. The sample sigma of 200 pairs carries about 5% of sampling error.
+
+The tool fits σ(ΔVT) = A_VT / sqrt(W L) and σ(Δβ/β) = A_β / sqrt(W L), with W and L in um, by least squares of σ sqrt(W L) over the three sizes, so that each size counts by its relative error. The step fails when one size lies more than 25% of A_VT off the A_VT fit. That allows the sampling error and the factor by which the card scales nfet_01v8's draw with geometry, 1.10 at 4/1 um. The A_β fit is held to 0.5% um in absolute terms, since A_β may be near zero.
+
+| File | Keys |
+|---|---|
+| `build/char/CORNER/mos.tcl` | `corner`, `lengths`, `width`, `vds`, `gmid` (device, then length, then rows), `vt` (device, then length, then volts) |
+| `build/char/tt/mismatch.tcl` | `corner`, `section`, `pairs`, `pelgrom` (device, then `avt` in V um, `abeta` in fraction um, `areas`, `sizes` as {W L}, `sigmas` as {σ(ΔVT) σ(Δβ/β)} for each area, `pairs`, `rho`, `avt_residual`, `abeta_residual`) |
+
+`antler::char::load_mos` reads and checks both. `antler::char::gm_over_id` and `antler::char::gate_voltage` interpolate one device and length's rows at an id_per_square, linearly in the log of the current, and fail outside the rows.
+
+The Pelgrom coefficients below are from `taskset -c 0,1 make -j2 characterise` with ngspice 45 and a fresh `build/char/`, on 2026-12-25. The whole characterisation, PNP, resistor and MOS at the seven corners, took 18 s on two cores in that run. The pairs deck at tt takes about 14 s of it, and the other corners run beside it.
+
+| Device | A_VT (mV um) | sqrt(2) sw_mm_vth0 of the card (mV um) | A_β (% um) | rho |
+|---|---|---|---|---|
+| nfet_01v8 | 4.99 | 4.75 | 0.070 | -0.91 |
+| nfet_01v8_lvt | 7.76 | 7.72 | 0.148 | -0.96 |
+| pfet_01v8_lvt | 14.58 | 15.40 | 1.95 | +1.00 |
+
+The card draws only a threshold shift, delvto. BSIM4's mobility with mobmod = 0 depends on (Vgsteff + 2 Vth) / toxe, so the drawn shift also moves the mobility, and the current factor follows ΔVT. rho is the correlation of ΔVT with Δβ/β over all pairs. In the pfet_01v8_lvt card ua is -3.0e-9 m/V, so a higher |VT| raises the mobility and takes back about 28% of the threshold's effect on the current at |VGS| = 0.9 V. The nfets' small A_β has the other sign. The input offset of a pair is ΔVT - (ID/gm) Δβ/β, and its sigma therefore takes the correlation.
+
+    σ²(Vos) · W L = A_VT² + (ID/gm)² A_β² - 2 rho (ID/gm) A_VT A_β
+
+Adding the two terms as independent overstates the offset of a pfet_01v8_lvt pair in strong inversion and slightly understates that of an nfet pair.
 
 ## Equations
 
@@ -58,8 +91,11 @@ The size step solves in this order.
 2. The ratio. The target R2/R1, at tt and 27 C, is the one whose worst box TC over the seven corners and both models is least. A scan from 6 to 14 and a golden-section search find it.
 3. R2. Each R2 has whole segments of R1's length and at most one trim segment of another length, at least 2 um, so that the drawn ratio with all heads, taken in the core at tt and 27 C with every foot at its own voltage, lies within 0.1% of the target. Steps 2 and 3 repeat until the segments stand still, since a trim segment changes the temperature shape of R2.
 4. The width. Steps 1 to 3 run at each width from the narrowest. The first width whose resistor share of the vref sigma is within 3.4 mV is taken.
+5. The amplifier's input pair. The unit width, on a 0.5 um grid, is the narrowest whose pair and load together stay within 85% of the amplifier's share of the vref sigma budget, divided by the gain from offset to vref. `doc/error_amp.md` gives the budget.
 
 The resistor share comes from the card's mismatch, 0.0464 / sqrt(w l) for a segment's body and 0.063 / sqrt(w) for its heads, and from the sensitivity of vref to each of R2a, R2b and R1, found by solving the core at ±0.1%.
+
+The pair's share comes from the fitted Pelgrom coefficients of nfet_01v8_lvt with their correlation, as above, at the pair's own gm/ID. The load mirror enters referred to the input, its threshold mismatch through the ratio of the load's gm/ID to the pair's and its current factor's through the pair's ID/gm. Both gm/ID figures are read from the tt rows at each side's current per square, with the amplifier's currents taken from the branch current at tt and 27 C. The step fails when the load alone takes the share, or no unit up to 80 um meets it. `build/report/sizing.md` prints every share of the budget, the root sum of squares against the 10 mV of the vref_sigma row, and the largest share.
 
 ### Results
 
