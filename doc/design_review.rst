@@ -462,7 +462,7 @@ Stage 4 findings
      - fixed for the amplifier, open for the block as ``antler:bandgap-layout``
    * - C12
      - The gain at 1 kHz and the gain margin meet their limits by about 0.3 dB.
-     - With the tail a copy of the PTAT core current, the amplifier's gain-bandwidth is 2.3 times higher at ff_hot than at ss_cold. The gain at 1 kHz is least at ss_cold and the gain margin at ff_hot, and the compensation capacitor sets both. On the extracted amplifier a side of 34 um gave a gain margin of 9.84 dB at ff_hot, and 36 um a gain of 44.98 dB at 1 kHz at ss_cold.
+     - With the tail a copy of the PTAT core current, the amplifier's gain-bandwidth is 2.3 times higher at ff_hot than at ss_cold. The gain at 1 kHz is least at ss_cold and the gain margin at ff_hot, and the compensation capacitor sets both. In runs of the bench's ac step on the extracted amplifier, made while the capacitor was chosen, a side of 34 um gave a gain margin of 9.84 dB at ff_hot, and 36 um a gain of 44.98 dB at 1 kHz at ss_cold.
      - medium
      - The capacitor's side is 35.3 um, in the window between the two. The stage 5 block adds the wiring and Cf, and its own stability bench repeats the figures.
      - ``make amp``: 45.31 dB at 1 kHz at ss_cold and a gain margin of 10.30 dB at ff_hot.

@@ -98,12 +98,12 @@ test spread-garbled {a garbled value fails} -body {
 } -returnCodes error -result {amplifier bench: 'x' is not a number}
 
 test sigma-hand {sample sigma of four values against a hand value} -body {
-    format %.6f [antler::ampbench::sigma {1 2 3 4}]
+    format %.6f [antler::sigma {1 2 3 4}]
 } -result 1.290994
 
 test sigma-garbled {a garbled sample fails} -body {
-    antler::ampbench::sigma {1 2 inf}
-} -returnCodes error -result {amplifier bench: sample 'inf' is not a number}
+    antler::sigma {1 2 inf}
+} -returnCodes error -result {sigma: sample 'inf' is not a number}
 
 test worst-min-first {the least value for a min limit, listed first} -body {
     antler::ampbench::worst {{a 1} {b 2}} min

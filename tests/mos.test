@@ -225,11 +225,11 @@ test pair-samples-range {a negative current or a vth over 1.5 V fails} -body {
 } -match glob -result {1 {mos pair nfet_01v8_lvt_area0_1_a: ID -1e-5 A and gm * S are not both positive} 1 {mos pair nfet_01v8_lvt_area0_1_b: vth is 1.6 V}}
 
 test sigma-hand {the sample sigma of 1, 2, 3, 4 is sqrt(5/3)} -body {
-    near [antler::mos::sigma {1 2 3 4}] [expr {sqrt(5.0 / 3.0)}] 1e-12
+    near [antler::sigma {1 2 3 4}] [expr {sqrt(5.0 / 3.0)}] 1e-12
 } -result 1
 
 test sigma-one {one value fails} -body {
-    antler::mos::sigma {1.0}
+    antler::sigma {1.0}
 } -returnCodes error -result {sigma: 1 value(s) are too few}
 
 test correlation-signs {a rising set correlates +1 with itself and -1 with its negative} -body {

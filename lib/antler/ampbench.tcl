@@ -1,6 +1,5 @@
 namespace eval ::antler::ampbench {
     variable mos_models {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
-    variable sweep {-40 125 5}
 }
 
 # MOS instances of a netlist's subcircuit as {name model drain gate source}, continuation lines joined
@@ -216,26 +215,6 @@ proc ::antler::ampbench::spread {values} {
     return [expr {[::tcl::mathfunc::max {*}$values] - [::tcl::mathfunc::min {*}$values]}]
 }
 
-# sample standard deviation
-proc ::antler::ampbench::sigma {values} {
-    if {[llength $values] < 2} {
-        error "amplifier bench: a sigma needs two samples, got [llength $values]"
-    }
-    set sum 0.0
-    foreach value $values {
-        if {![::antler::finite $value]} {
-            error "amplifier bench: sample '$value' is not a number"
-        }
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / [llength $values]}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [expr {sqrt($squares / ([llength $values] - 1))}]
-}
-
 # one judged figure as {name where value limit sense verdict}; sense is min or max
 proc ::antler::ampbench::judge {name where value limit sense} {
     if {![::antler::finite $value]} {
@@ -439,10 +418,10 @@ proc ::antler::ampbench::run {root netlists} {
         }
         lappend offsets $vos
     }
-    dict set outcome sigma [sigma $offsets]
+    dict set outcome sigma [::antler::sigma $offsets]
     dict set outcome budget [expr {$budget_sigma_amplifier / [dict get $sizes offset_gain]}]
 
-    # the loop gain at tt against the amplifier's gain and the pass stage worked by hand
+    # the loop gain at tt against the amplifier's gain times the pass stage's small-signal gain
     set tt [dict get $outcome corners tt]
     set temp [dict get [::antler::limits::corner [dict get $setting corners] tt] temp]
     set current [expr {([dict get $tt ione] + [dict get $tt itwo]) / 2.0}]
@@ -462,11 +441,11 @@ proc ::antler::ampbench::run {root netlists} {
 proc ::antler::ampbench::verdicts {design outcome} {
     dict with design {}
     set rows {}
-    foreach {figure key limit sense scale unit} [list \
-            "open-loop DC gain" gain_dc_db $bench_gain_dc_min min 1 dB \
-            "gain at 1 kHz" gain_1k_db $bench_gain_1k_min min 1 dB \
-            "loop phase margin" phase_margin $bench_phase_margin_min min 1 degrees \
-            "loop gain margin" gain_margin $bench_gain_margin_min min 1 dB] {
+    foreach {figure key limit sense} [list \
+            "open-loop DC gain" gain_dc_db $bench_gain_dc_min min \
+            "gain at 1 kHz" gain_1k_db $bench_gain_1k_min min \
+            "loop phase margin" phase_margin $bench_phase_margin_min min \
+            "loop gain margin" gain_margin $bench_gain_margin_min min] {
         set pairs {}
         foreach name $bench_corners {
             lappend pairs [list $name [dict get $outcome corners $name $key]]
@@ -561,7 +540,7 @@ proc ::antler::ampbench::report {outcome rows} {
             [expr {[::tcl::mathfunc::max {*}$offsets] * 1e6}] [expr {[dict get $drift spread] * 1e6}]]
     }
     set hand [dict get $outcome hand]
-    lappend lines "" "## Loop gain by hand at tt" "" \
+    lappend lines "" "## Loop gain against the pass stage's formula at tt" "" \
         [format "The pass stage gives gm_pass (R2 + re || R2 + R1 + re) (d(vb - va) / dvref) = %.4f, with the vref node at %.1f kohm and a feedback factor of %.4f. The amplifier's DC gain times it is %.2f dB, and the loop gain by double injection %.2f dB." \
             [dict get $hand stage] [expr {[dict get $hand load] / 1e3}] [dict get $hand beta] [dict get $hand loop] [dict get $hand measured]]
     lappend lines "" "## Working point" ""

@@ -16,6 +16,25 @@ proc ::antler::finite {value} {
     return $finite
 }
 
+# sample standard deviation of finite values
+proc ::antler::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "sigma: $count value(s) are too few"
+    }
+    foreach value $values {
+        if {![finite $value]} {
+            error "sigma: sample '$value' is not a number"
+        }
+    }
+    set mean [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
+}
+
 source [file join $::antler::library spice.tcl]
 source [file join $::antler::library pnp.tcl]
 source [file join $::antler::library limits.tcl]

@@ -177,11 +177,7 @@ proc ::antler::checks::run_mismatch {root design sizes name} {
     set figures [::antler::spice::run [file join $root build run $name] $deck $names]
     set values [dict values $figures]
     set mean [expr {[::tcl::mathop::+ {*}$values] / double([llength $values])}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [dict create mean $mean sigma [expr {sqrt($sum / ([llength $values] - 1))}] count [llength $values]]
+    return [dict create mean $mean sigma [::antler::sigma $values] count [llength $values]]
 }
 
 # every check of the characterisation and the committed sizes against the card or a second simulation

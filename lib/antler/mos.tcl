@@ -274,19 +274,6 @@ proc ::antler::mos::pair_samples {figures devices areas count celsius} {
     return $samples
 }
 
-proc ::antler::mos::sigma {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "sigma: $count value(s) are too few"
-    }
-    set mean [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [expr {sqrt($sum / ($count - 1))}]
-}
-
 proc ::antler::mos::correlation {xs ys} {
     set count [llength $xs]
     if {$count < 3 || $count != [llength $ys]} {
@@ -387,8 +374,8 @@ proc ::antler::mos::pelgrom {samples areas ratio vt_limit beta_limit} {
                 lappend xs [expr {$dvt * sqrt($drawn)}]
                 lappend ys [expr {$dbeta * sqrt($drawn)}]
             }
-            set vt [sigma $dvts]
-            set beta [sigma $dbetas]
+            set vt [::antler::sigma $dvts]
+            set beta [::antler::sigma $dbetas]
             lappend vt_sigmas $vt
             lappend beta_sigmas $beta
             lappend sigmas [list [format %.6g $vt] [format %.6g $beta]]

@@ -43,7 +43,7 @@ The core feeds the bias input with one unit of a pass device of eight, each pfet
 
 The dominant pole is at the pass gate. A Miller capacitor from the pass gate to vref, a cap_mim_m3_1 of 35.3 by 35.3 um (2.51 pF), in series with a res_xhigh_po of 0.69 by 28 um (88.3 kohm), sets it. The resistor puts the capacitor's zero at about 720 kHz, above the loop's unity-gain frequency at every corner. The capacitor and resistor belong to the core and are drawn with it in stage 5. The bench holds them as kit devices.
 
-The load mirror's pole limits the gain margin. The load is large for its offset, and its gate capacitance puts the mirror pole near 500 kHz. The capacitor is therefore chosen between two limits. A smaller one raises the gain at 1 kHz at ss_cold, where the currents are lowest, and a larger one raises the gain margin at ff_hot, where they are highest. On the extracted amplifier the window runs from about 34.6 to 36.0 um of side.
+The load mirror's pole limits the gain margin. The load is large for its offset, and its gate capacitance puts the mirror pole near 500 kHz. The capacitor is therefore chosen between two limits. A smaller one raises the gain at 1 kHz at ss_cold, where the currents are lowest, and a larger one raises the gain margin at ff_hot, where they are highest. In runs of the bench's ac step on the extracted amplifier, made while the capacitor was chosen, a side of 34 um gave a gain margin of 9.84 dB at ff_hot and 36 um a gain of 44.98 dB at 1 kHz at ss_cold, so the window runs from about 34.6 to 36.0 um.
 
 ### Offset budget
 
@@ -76,7 +76,7 @@ vdd_f is each corner's vdd less 0.1 V, the supply filter's largest drop. The ben
 
 Because the amplifier's tail is a copy of the core current, the core has more than one operating point. Every operating point, sweep point and sample is held to the working point. vref must lie within 1.0 to 1.4 V, the branch currents within 5% of each other, the input offset within 5 mV, and each sweep point within 1% of its neighbour, or the bench fails.
 
-The loop gain at tt is checked against the amplifier's DC gain times the pass stage's gain worked by hand. That gain is gm_pass times the vref node's resistance, (R2 + re) in parallel with (R2 + R1 + re), times the feedback factor d(vb - va)/dvref, with re = kT/qI. R1 and R2 come from the sizes, and gm_pass from the operating point.
+The loop gain at tt is checked against the amplifier's DC gain times the pass stage's small-signal gain, which the tool works out from the operating point. That gain is gm_pass times the vref node's resistance, (R2 + re) in parallel with (R2 + R1 + re), times the feedback factor d(vb - va)/dvref, with re = kT/qI. R1 and R2 come from the sizes, and gm_pass from the operating point.
 
 ## Results
 
