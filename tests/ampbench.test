@@ -164,6 +164,24 @@ test sweep-rows-temperature {a point at another temperature fails} -body {
     antler::ampbench::sweep_rows {points 1 temp_0 -35 vref_0 1.21 vos_0 1e-6 ione_0 1e-6 itwo_0 1e-6} {-40}
 } -returnCodes error -result {amplifier bench: sweep point 0 is at -35 C, not -40 C}
 
+# the figures of one run, as a run writes them
+set scratch [file join [temporaryDirectory] ampbench_root]
+file mkdir [file join $scratch build amp]
+antler::design::write [file join $scratch build amp ac_tt.tcl] "written for a test" {name ac_tt figures {vref 1.218}}
+antler::design::write [file join $scratch build amp ac_ss_hot.tcl] "written for a test" {name ac_tt figures {vref 1.211}}
+
+test load-run {a run's figures are read back} -body {
+    antler::ampbench::load $scratch ac_tt
+} -result {vref 1.218}
+
+test load-missing {a run without its figures fails} -body {
+    antler::ampbench::load $scratch ac_ff_hot
+} -returnCodes error -match glob -result {amplifier bench: run ac_ff_hot has no figures at *}
+
+test load-other-run {a file holding another run's figures fails} -body {
+    antler::ampbench::load $scratch ac_ss_hot
+} -returnCodes error -match glob -result {amplifier bench: * holds run ac_tt, not ac_ss_hot}
+
 # the verdicts of a whole outcome, from the design's limits
 set design [antler::design::load [file join $root design bandgap.tcl]]
 proc corner {gain_dc gain_1k phase gain_margin current margin} {
@@ -243,4 +261,5 @@ test verdicts-garbled {a garbled figure in an outcome fails the whole judgement}
     antler::ampbench::verdicts $design [outcome gain_1k nan]
 } -returnCodes error -result {amplifier bench: 'nan' at ff_hot is not a number}
 
+file delete -force $scratch
 cleanupTests
