@@ -49,7 +49,7 @@ The load mirror's pole limits the gain margin. The load is large for its offset,
 
 The amplifier's offset reaches vref through the gain from offset to vref of the sizing, 11.46. The amplifier's share of the vref sigma budget is 6 mV, which is 0.524 mV at its input. The plan gave it 5 mV, but the load mirror referred to the input takes most of that at any load small enough for the loop's gain margin, so the share was raised. The budget's total stays well under the 10 mV of the vref_sigma row.
 
-The pair is solved for 85% of the share, since the 40-sample Monte Carlo that checks it has a standard error of about 11%. The figures below are from `make size` on 2026-12-25, as in `build/report/sizing.md`.
+The pair is solved for 85% of the share, since the 40-sample Monte Carlo that checks it has a standard error of about 11%. The figures below are from `make size` in `.ci/run` on a clean clone on 2026-12-25, as `build/report/sizing.md` prints them.
 
 | Share | vref sigma (mV) |
 |---|---|
@@ -80,7 +80,7 @@ The loop gain at tt is checked against the amplifier's DC gain times the pass st
 
 ## Results
 
-The table below is from `make amp` on 2026-12-25, on the extracted netlists of that build.
+The tables below are from `make amp` in `.ci/run` on a clean clone on 2026-12-25, on the extracted netlists of that build.
 
 | Figure | Worst at | Value | Limit |
 |---|---|---|---|
