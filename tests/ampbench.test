@@ -105,26 +105,6 @@ test sigma-garbled {a garbled sample fails} -body {
     antler::sigma {1 2 inf}
 } -returnCodes error -result {sigma: sample 'inf' is not a number}
 
-test worst-min-first {the least value for a min limit, listed first} -body {
-    antler::ampbench::worst {{a 1} {b 2}} min
-} -result {a 1}
-
-test worst-min-second {the least value for a min limit, listed second} -body {
-    antler::ampbench::worst {{b 2} {a 1}} min
-} -result {a 1}
-
-test worst-max-first {the greatest value for a max limit, listed first} -body {
-    antler::ampbench::worst {{b 2} {a 1}} max
-} -result {b 2}
-
-test worst-max-second {the greatest value for a max limit, listed second} -body {
-    antler::ampbench::worst {{a 1} {b 2}} max
-} -result {b 2}
-
-test worst-empty {nothing to pick from fails} -body {
-    antler::ampbench::worst {} min
-} -returnCodes error -result {amplifier bench: nothing to pick the worst of}
-
 # judged figures
 test judge-min-just-under {a figure just under its min fails} -body {
     lindex [antler::ampbench::judge gain tt 59.99 60 min] end
@@ -259,7 +239,7 @@ test verdicts-working-point {one point off the working point fails} -body {
 
 test verdicts-garbled {a garbled figure in an outcome fails the whole judgement} -body {
     antler::ampbench::verdicts $design [outcome gain_1k nan]
-} -returnCodes error -result {amplifier bench: 'nan' at ff_hot is not a number}
+} -returnCodes error -result {worst: ff_hot has no number but 'nan'}
 
 file delete -force $scratch
 cleanupTests

@@ -121,6 +121,14 @@ test worst-tie {a tie goes to the first named} -body {
     list [antler::bandgap::worst {{a 2.0} {b 2.0}}] [antler::bandgap::worst {{b 2.0} {a 2.0}}]
 } -result {{a 2.0} {b 2.0}}
 
+test worst-min-orders {two unequal pairs in both orders give the lesser against a min limit} -body {
+    list [antler::bandgap::worst {{tt 12.5} {ss_hot 31.0}} min] [antler::bandgap::worst {{ss_hot 31.0} {tt 12.5}} min]
+} -result {{tt 12.5} {tt 12.5}}
+
+test worst-sense {a sense other than min or max fails} -body {
+    antler::bandgap::worst {{a 1.0}} least
+} -returnCodes error -result {worst: sense 'least' is not min or max}
+
 test worst-empty {an empty list fails} -body {
     antler::bandgap::worst {}
 } -returnCodes error -result {worst: nothing to compare}

@@ -120,17 +120,22 @@ test total-empty {no shares fail} -body {
     antler::offset::total {} 5e-3
 } -returnCodes error -result {offset budget: no shares}
 
+# the largest share, picked as the sizing picks it
+proc largest {shares} {
+    antler::bandgap::worst [lmap {name sigma} $shares {list $name $sigma}]
+}
+
 test largest-first {the largest share is found when listed first} -body {
-    antler::offset::largest {b 2e-3 a 1e-3}
+    largest {b 2e-3 a 1e-3}
 } -result {b 2e-3}
 
 test largest-second {the largest share is found when listed second} -body {
-    antler::offset::largest {a 1e-3 b 2e-3}
+    largest {a 1e-3 b 2e-3}
 } -result {b 2e-3}
 
 test largest-garbled {a garbled share fails} -body {
-    antler::offset::largest {a 1e-3 b x}
-} -returnCodes error -result {offset budget: share b is 'x'}
+    largest {a 1e-3 b x}
+} -returnCodes error -result {worst: b has no number but 'x'}
 
 # the amplifier's device groups and currents
 test groups-pair-width {the pair's width stands in for "pair"} -body {

@@ -231,25 +231,6 @@ proc ::antler::ampbench::judge {name where value limit sense} {
     return [list $name $where $value $limit $sense [expr {$pass ? "pass" : "fail"}]]
 }
 
-# the least of a set of {where value} pairs for a min limit, the greatest for a max limit
-proc ::antler::ampbench::worst {pairs sense} {
-    if {[llength $pairs] == 0} {
-        error "amplifier bench: nothing to pick the worst of"
-    }
-    set found {}
-    foreach pair $pairs {
-        lassign $pair where value
-        if {![::antler::finite $value]} {
-            error "amplifier bench: '$value' at $where is not a number"
-        }
-        if {$found eq "" || ($sense eq "min" && $value < [lindex $found 1]) \
-                || ($sense eq "max" && $value > [lindex $found 1])} {
-            set found [list $where $value]
-        }
-    }
-    return $found
-}
-
 # the bench deck at one corner with a control block
 proc ::antler::ampbench::deck {root design template models netlists corner title control copy_drain} {
     dict with design {}
@@ -450,14 +431,14 @@ proc ::antler::ampbench::verdicts {design outcome} {
         foreach name $bench_corners {
             lappend pairs [list $name [dict get $outcome corners $name $key]]
         }
-        lassign [worst $pairs $sense] where value
+        lassign [::antler::bandgap::worst $pairs $sense] where value
         lappend rows [judge $figure $where $value $limit $sense]
     }
     set pairs {}
     dict for {process drift} [dict get $outcome drift] {
         lappend pairs [list $process [dict get $drift spread]]
     }
-    lassign [worst $pairs max] where value
+    lassign [::antler::bandgap::worst $pairs max] where value
     lappend rows [judge "systematic offset drift, -40 to 125 C" $where $value $bench_drift_max max]
     lappend rows [judge "input offset sigma, $bench_samples samples" tt [dict get $outcome sigma] \
         [dict get $outcome budget] max]
@@ -472,7 +453,7 @@ proc ::antler::ampbench::verdicts {design outcome} {
             lappend pairs [list "$name [lindex $names $k]" [dict get $figures margin_$k]]
         }
     }
-    lassign [worst $pairs min] where value
+    lassign [::antler::bandgap::worst $pairs min] where value
     lappend rows [judge "least saturation margin, vds - vdsat" $where $value $bench_saturation_min min]
     set hand [dict get $outcome hand]
     lappend rows [judge "loop gain against the hand product, difference" tt \

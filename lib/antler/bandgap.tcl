@@ -35,8 +35,12 @@ proc ::antler::bandgap::box_tc {values span} {
     return [expr {1e6 * ($high - $low) / ($mean * $span)}]
 }
 
-# the worst of {name value} pairs, the greatest value; the first named wins a tie
-proc ::antler::bandgap::worst {pairs} {
+# the worst of {name value} pairs, the greatest value against a max limit and the least against
+# a min limit; the first named wins a tie
+proc ::antler::bandgap::worst {pairs {sense max}} {
+    if {$sense ni {min max}} {
+        error "worst: sense '$sense' is not min or max"
+    }
     if {[llength $pairs] == 0} {
         error "worst: nothing to compare"
     }
@@ -46,7 +50,8 @@ proc ::antler::bandgap::worst {pairs} {
         if {![::antler::finite $value]} {
             error "worst: $name has no number but '$value'"
         }
-        if {$best eq "" || $value > [lindex $best 1]} {
+        if {$best eq "" || ($sense eq "max" && $value > [lindex $best 1])
+                || ($sense eq "min" && $value < [lindex $best 1])} {
             set best $pair
         }
     }

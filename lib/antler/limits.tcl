@@ -2,10 +2,9 @@ namespace eval ::antler::limits {
     variable corner_keys {name process vdd temp res cap}
 }
 
-# the [[corner]] tables of a limits file, in file order.
-# only the forms the locked file uses are read: a quoted string, a number, or a list of strings.
-proc ::antler::limits::corners {path} {
-    variable corner_keys
+# every [[TABLE]] table of a limits file, in file order, each as {line N pairs {{key value line} ...}},
+# every value as it is written
+proc ::antler::limits::tables {path table} {
     if {![file readable $path]} {
         error "limits file $path cannot be read"
     }
@@ -13,7 +12,7 @@ proc ::antler::limits::corners {path} {
     set text [read $channel]
     close $channel
 
-    set corners {}
+    set tables {}
     set current ""
     set number 0
     foreach line [split $text \n] {
@@ -22,11 +21,11 @@ proc ::antler::limits::corners {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> table] || [regexp {^\[(\w+)\]$} $line -> table]} {
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> name] || [regexp {^\[(\w+)\]$} $line -> name]} {
             if {$current ne ""} {
-                lappend corners [finish_corner $current $path]
+                lappend tables $current
             }
-            set current [expr {$table eq "corner" ? [dict create line $number] : ""}]
+            set current [expr {$name eq $table ? [dict create line $number pairs {}] : ""}]
             continue
         }
         if {[string index $line 0] eq "\["} {
@@ -38,21 +37,37 @@ proc ::antler::limits::corners {path} {
         if {$current eq ""} {
             continue
         }
-        if {$key ni $corner_keys} {
-            error "$path:$number: corner key '$key' is not known"
-        }
-        if {[dict exists $current $key]} {
-            error "$path:$number: corner key '$key' is given twice"
-        }
-        if {[regexp {^"([^"]*)"$} $value -> text]} {
-            dict set current $key $text
-        } elseif {[string is double -strict $value]} {
-            dict set current $key $value
-        } else {
-            error "$path:$number: value of '$key' cannot be read: '$value'"
-        }
+        dict lappend current pairs [list $key $value $number]
     }
     if {$current ne ""} {
+        lappend tables $current
+    }
+    return $tables
+}
+
+# the [[corner]] tables of a limits file, in file order.
+# only the forms the locked file uses are read: a quoted string, a number, or a list of strings.
+proc ::antler::limits::corners {path} {
+    variable corner_keys
+    set corners {}
+    foreach table [tables $path corner] {
+        set current [dict create line [dict get $table line]]
+        foreach pair [dict get $table pairs] {
+            lassign $pair key value number
+            if {$key ni $corner_keys} {
+                error "$path:$number: corner key '$key' is not known"
+            }
+            if {[dict exists $current $key]} {
+                error "$path:$number: corner key '$key' is given twice"
+            }
+            if {[regexp {^"([^"]*)"$} $value -> text]} {
+                dict set current $key $text
+            } elseif {[string is double -strict $value]} {
+                dict set current $key $value
+            } else {
+                error "$path:$number: value of '$key' cannot be read: '$value'"
+            }
+        }
         lappend corners [finish_corner $current $path]
     }
     if {[llength $corners] == 0} {
@@ -106,38 +121,15 @@ proc ::antler::limits::corner {corners name} {
 
 # the max of one [[spec]] row of a limits file
 proc ::antler::limits::spec_max {path name} {
-    if {![file readable $path]} {
-        error "limits file $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set rows {}
-    set inside 0
-    set current {}
-    set lines [split $text \n]
-    lappend lines {[[end]]}
-    foreach line $lines {
-        set line [string trim $line]
-        if {[regexp {^\[\[?(\w+)\]\]?$} $line -> table]} {
-            if {$inside && [dict exists $current name]} {
-                lappend rows $current
-            }
-            set inside [expr {$table eq "spec"}]
-            set current {}
-            continue
-        }
-        if {!$inside || ![regexp {^(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
-            continue
-        }
-        if {[regexp {^"(.*)"$} $value -> text]} {
-            set value $text
-        }
-        dict set current $key $value
-    }
     set found {}
-    foreach row $rows {
-        if {[dict get $row name] eq $name} {
+    foreach table [tables $path spec] {
+        set row {}
+        foreach pair [dict get $table pairs] {
+            lassign $pair key value
+            regexp {^"([^"]*)"$} $value -> value
+            dict set row $key $value
+        }
+        if {[dict exists $row name] && [dict get $row name] eq $name} {
             lappend found $row
         }
     }

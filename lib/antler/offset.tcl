@@ -52,23 +52,6 @@ proc ::antler::offset::total {shares limit} {
     return [dict create total $total verdict [expr {$total > $limit ? "over" : "within"}]]
 }
 
-# the largest share, as {name sigma}
-proc ::antler::offset::largest {shares} {
-    set found {}
-    dict for {name sigma} $shares {
-        if {![::antler::finite $sigma]} {
-            error "offset budget: share $name is '$sigma'"
-        }
-        if {$found eq "" || $sigma > [lindex $found 1]} {
-            set found [list $name $sigma]
-        }
-    }
-    if {$found eq ""} {
-        error "offset budget: no shares"
-    }
-    return $found
-}
-
 # the narrowest input pair unit that meets the amplifier's share of the budget with the load.
 # gmid is a command prefix called with {device length per_square} for gm/ID. Returns a dict
 # with width, pair and load sigmas at the input, and the gm/ID of each

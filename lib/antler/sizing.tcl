@@ -184,7 +184,7 @@ proc ::antler::sizing::amplifier {root design mos sizes plan} {
         "mirror and pass device, allocation" $budget_sigma_mirror]
     set limit [::antler::limits::spec_max [file join $root $limits_file] vref_sigma]
     return [dict create solved $solved currents $currents shares $shares limit $limit \
-        total [::antler::offset::total $shares $limit] largest [::antler::offset::largest $shares] \
+        total [::antler::offset::total $shares $limit] largest [::antler::bandgap::worst [lmap {name sigma} $shares {list $name $sigma}]] \
         share [expr {$budget_sigma_amplifier / $gain}]]
 }
 
