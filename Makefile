@@ -4,7 +4,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 PYTHON = $(or $(PYTHON_EXE),python3)
 
 LIB = $(wildcard lib/antler/*.tcl)
-DESIGN = design/bandgap.tcl design/pnp_array.tcl
+DESIGN = design/bandgap.tcl design/pnp_array.tcl design/error_amp.tcl design/core.tcl
 
 CORNERS := $(shell bin/antler corners)
 CHAR = $(foreach corner,$(CORNERS),build/char/$(corner)/res.tcl)
@@ -12,15 +12,16 @@ CHAR = $(foreach corner,$(CORNERS),build/char/$(corner)/res.tcl)
 # one job a core, so that the corners are characterised side by side
 MAKEFLAGS += -j$(shell nproc)
 
-LAYOUTS = pnp_array res_array error_amp
+LAYOUTS = pnp_array res_array error_amp bandgap
 
 # the cells that the net check and the layout check know, each with its ground net and, where it
 # has pfet devices, the net of its n-wells
-CHECKED = pnp_array res_array error_amp
+CHECKED = pnp_array res_array error_amp bandgap
 RAILS_error_amp = vss vdd
+RAILS_bandgap = vss vdd_f
 rails = $(or $(RAILS_$(1)),vss)
 
-.PHONY: all characterise size predictions layout netlist test unit net-check layout-check dveb ratio amp signoff clean
+.PHONY: all characterise size predictions layout netlist test unit net-check layout-check dveb ratio amp wiring block tc-body signoff clean
 
 all: characterise size layout netlist
 
@@ -32,7 +33,7 @@ build/char/%/res.tcl: char/pnp.sp char/res.sp $(wildcard char/mos*.sp) $(DESIGN)
 
 size: build/design/bandgap.sizes.tcl
 
-build/design/bandgap.sizes.tcl: $(CHAR) $(DESIGN) signoff/bandgap.limits.toml $(LIB)
+build/design/bandgap.sizes.tcl: $(CHAR) $(DESIGN) design/bandgap.wiring.tcl design/bandgap.offset.tcl design/bandgap.block.tcl signoff/bandgap.limits.toml $(LIB)
 	bin/antler size
 
 predictions: characterise
@@ -58,9 +59,15 @@ build/cells/%.spice: cells/%.tcl $(LIB)
 build/gds/pnp_array.gds build/cells/pnp_array.spice: design/pnp_array.tcl
 build/gds/res_array.gds build/cells/res_array.spice: design/res_array.tcl design/bandgap.sizes.tcl
 build/gds/error_amp.gds build/cells/error_amp.spice: design/error_amp.tcl design/bandgap.sizes.tcl lib/antler/amp.tcl
+build/gds/bandgap.gds: build/gds/pnp_array.gds build/gds/res_array.gds build/gds/error_amp.gds
+build/gds/bandgap.gds build/cells/bandgap.spice: design/core.tcl design/error_amp.tcl design/bandgap.sizes.tcl
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/bandgap.toml
-	signoff extract signoff/bandgap.toml $*
+	signoff extract -D bandgap_netlist= signoff/bandgap.toml $*
+
+# the block as signoff simulates it: the rc extraction with its ground mesh joined into one node
+build/extracted/bandgap.collapsed.spice: build/extracted/bandgap.spice $(LIB)
+	bin/antler collapse $< $@
 
 unit:
 	tclsh tests/all.tcl
@@ -91,7 +98,24 @@ amp: $(foreach run,$(AMP_RUNS),build/amp/$(run).tcl)
 build/amp/%.tcl: $(AMP_NETLISTS) benches/error_amp.sp design/error_amp.tcl design/bandgap.sizes.tcl signoff/bandgap.limits.toml $(LIB)
 	@bin/antler amp-run $* $(AMP_NETLISTS)
 
-signoff: all
+# the emitter paths' wiring, read from the extracted block into build/design/bandgap.wiring.tcl
+wiring: build/extracted/bandgap.spice
+	bin/antler wiring build/extracted/bandgap.spice
+
+# the block bench on the extracted block, one Make target a run
+BLOCK_RUNS := $(shell bin/antler block-runs)
+
+block: $(foreach run,$(BLOCK_RUNS),build/core/$(run).tcl)
+	@test -n "$(BLOCK_RUNS)" || { echo "no runs: 'bin/antler block-runs' failed"; exit 1; }
+	bin/antler block
+
+tc-body: $(foreach corner,$(CORNERS),build/core/tc0_$(corner).tcl build/core/tc1_$(corner).tcl)
+	bin/antler tc-body
+
+build/core/%.tcl: build/extracted/bandgap.collapsed.spice build/extracted/bandgap.spice benches/core.sp $(DESIGN) design/bandgap.sizes.tcl signoff/bandgap.limits.toml $(LIB)
+	@bin/antler block-run $* build/extracted/bandgap.collapsed.spice build/extracted/bandgap.spice
+
+signoff: all build/extracted/bandgap.collapsed.spice
 	signoff run signoff/bandgap.toml
 
 # every step runs even after one fails, and the target fails if any did
@@ -104,6 +128,9 @@ test: all
 	$(MAKE) --no-print-directory dveb || status=1; \
 	$(MAKE) --no-print-directory ratio || status=1; \
 	$(MAKE) --no-print-directory amp || status=1; \
+	$(MAKE) --no-print-directory wiring || status=1; \
+	$(MAKE) --no-print-directory tc-body || status=1; \
+	$(MAKE) --no-print-directory block || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 

@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] pnp_array.tcl]
 source [file join [file dirname [info script]] error_amp.tcl]
+source [file join [file dirname [info script]] core.tcl]
 
 set limits_file signoff/bandgap.limits.toml
 set kit sky130A

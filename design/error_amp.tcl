@@ -51,7 +51,7 @@ set amp_pair_width_max 80
 # supply filter's largest drop. the drift runs take ss and ff with the passives and supply of
 # their cold corners over the whole sweep
 set bench_corners {tt ss_cold ss_hot ff_cold ff_hot}
-set bench_drift_corners {tt ss_cold ff_cold}
+set bench_drift_corners {tt ss_cold ff_cold sf fs}
 set bench_saturation_corners {ss_cold ss_hot}
 set bench_current_corner ff_hot
 set bench_supply_drop 0.1

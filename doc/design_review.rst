@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds one row for each finding against the design: the design review of the architecture (DR1 to DR15), its second review (SR1 to SR3), the review of the built stage 1 (R1 to R9), the findings of stages 2 and 3 (C1 to C6), the review of the first built parts (RV1 to RV9), and the findings of stage 4 (C7 to C12). Each row gives the failing case, the severity, the fix or the reason for none, the test or run that covers the finding, and its state. A finding stays open until the named test or run exists and passes, and an open finding is named on the pending list ``signoff/pending``.
+This table holds one row for each finding against the design: the design review of the architecture (DR1 to DR15), its second review (SR1 to SR3), the review of the built stage 1 (R1 to R9), the findings of stages 2 and 3 (C1 to C6), the review of the first built parts (RV1 to RV9), the findings of stage 4 (C7 to C12), and the findings of stage 5 (C13 to C20). Each row gives the failing case, the severity, the fix or the reason for none, the test or run that covers the finding, and its state. A finding stays open until the named test or run exists and passes, and an open finding is named on the pending list ``signoff/pending``.
 
 Severity
 --------
@@ -45,15 +45,15 @@ Design review
      - With R1 of 12 segments and R2 of 116, two segments fewer gives 28.9 ppm/C at tt, which passes 40.
      - medium
      - ratio_skew shortens each R2 by at least 5%, rounded up to whole segments.
-     - The ratio_skew fault (stage 7).
-     - open, ``antler:fault-ratio-skew``
+     - The ratio_skew fault, ``tests/faults/ratio_skew.patch``, takes one whole segment of 19 from each R2 and must fail the tc row.
+     - fixed
    * - DR3
      - The tc figure was a fraction per degree.
      - (max − min) / (mean · 165) gives about 1.7e-5 against a limit of 40.
      - high
      - tc_ppm = 1e6 · (max − min) / (mean · 165).
-     - ``::antler::bandgap::box_tc``, tested by ``box-tc-hand`` and ``box-tc-orders`` in ``tests/bandgap.test`` against a hand value and with the largest and least value in both orders, and by ``verdict-over`` at 40.001 ppm/C. ``make predictions`` compares its figure with ngspice at five corners. The tc bench follows in stage 5.
-     - met in the sizing, open for the bench under ``bandgap:spec:tc*``
+     - ``::antler::bandgap::box_tc``, tested by ``box-tc-hand`` and ``box-tc-orders`` in ``tests/bandgap.test`` against a hand value and with the largest and least value in both orders, and by ``verdict-over`` at 40.001 ppm/C. ``make predictions`` compares its figure with ngspice at five corners. The tc bench ``benches/tc.sp`` prints the same figure, tested by ``tc-linear`` in ``tests/benches.test`` against a hand value.
+     - fixed
    * - DR4
      - The size and netlist steps overwrote their committed copies.
      - On a fresh clone ``make`` rewrote the committed files, so a ``[[rebuilt]]`` entry compared a file with itself.
@@ -80,15 +80,15 @@ Design review
      - At ss_cold the pass VSG is 1.16 V, so its gate sits at 0.38 V, below the 0.43 V that an nfet_01v8_lvt input pair allows.
      - high
      - The pass device, its copies and the amplifier load are pfet_01v8_lvt.
-     - The amplifier bench's output range at ss_cold and ss_hot (stage 4).
-     - open, ``antler:error-amplifier``
+     - The amplifier bench's least saturation margin at ss_cold and ss_hot, 0.041 V in ``make amp``, with the pass gate driven to its working point at every corner of ``make block``.
+     - fixed
    * - DR8
      - vdd_f was not 1.52 V at every corner, and the mirror tree lowered it.
      - The Rf drop is PTAT, and a tree copy on vdd carries 12.7 uA instead of 4.9 uA.
      - high
      - Rf is sized for at most 0.1 V at 125 C with every load, only the tree's first copy sits on vdd_f, and the outputs are fed from vdd.
-     - The supply filter (stage 5) and the mirror tree (stage 9).
-     - open, ``antler:supply-filter`` and ``antler:mirror-tree``
+     - ``make block``: vdd_f lies at most 57.7 mV under vdd, at ff_hot, against 0.1 V, with the amplifier, the start-up and both branches on it. The mirror tree's copy follows in stage 7.
+     - met for the core, open for the tree under ``antler:mirror-tree``
    * - DR9
      - Two stages were far over three hours.
      - Stage 5 held three or four full sign-off runs of about 30 minutes.
@@ -108,8 +108,8 @@ Design review
      - A 1 mV offset moved vref by 12.07 mV at R2/R1 = 10.
      - high
      - The offset budget uses the gain from offset to vref. The form 1 + R2/R1 + (R2/R1)·VT/(I·R2) is itself about 5% low, and C2 replaces it.
-     - ``::antler::bandgap::offset_gain``, tested by ``offset-gain-hand`` and ``vref-offset-gain`` in ``tests/bandgap.test``, and the ±1 mV runs of ``make predictions``, which gave 11.496 against 11.460. The input pair follows in stage 4.
-     - met in the sizing, open for the input pair under ``antler:offset-budget``
+     - ``::antler::bandgap::offset_gain``, tested by ``offset-gain-hand`` and ``vref-offset-gain`` in ``tests/bandgap.test``, and the ±1 mV runs of ``make predictions``, which gave 11.496 against 11.460. The input pair is solved from it in ``antler size``.
+     - fixed
    * - DR12
      - The box-TC budget lines did not match the kit.
      - Curvature alone gives 17 to 18 ppm/C at tt, not 12, and the amplifier's drift had no line.
@@ -158,8 +158,8 @@ Second review
      - At R2/R1 = 9.632, tuned as ngspice evaluates the kit, box TC is 18.4 ppm/C without the card's body coefficient and 63.5 ppm/C with it.
      - high
      - The ratio is the one whose larger box TC of the two resistor models is least over the seven corners, and the project's tc-body run holds the extracted core to 40 ppm/C with the coefficient.
-     - The planning deck ``char/body_tc.sp`` gave the figures in the table below it and was then removed, since it put the coefficient on the heads as well and ran at tt only (RV5). ``make predictions`` and ``antler size`` run ``char/core_ideal.sp`` with the coefficient on each segment's body at all seven corners. ``antler size`` takes the ratio of least worst box TC over both models and seven corners, 9.4362, with 37.63 ppm/C at the worst corner in the equations and 37.68 ppm/C in ngspice. ``make ratio`` holds the drawn ratio of the extracted ``res_array`` within 0.1%. The tc-body run on the extracted core (stage 5) is not built.
-     - met in the sizing, open for the extracted core under ``antler:tc-body``
+     - The planning deck ``char/body_tc.sp`` gave the figures in the table below it and was then removed, since it put the coefficient on the heads as well and ran at tt only (RV5). ``make predictions`` and ``antler size`` run ``char/core_ideal.sp`` with the coefficient on each segment's body at all seven corners. ``antler size`` takes the ratio of least worst box TC over both models and seven corners, 9.4362, with 37.63 ppm/C at the worst corner in the equations and 37.68 ppm/C in ngspice. ``make ratio`` holds the drawn ratio of the extracted ``res_array`` within 0.1%. ``make tc-body`` runs the extracted block with the coefficient on every res_xhigh_po body at every corner and holds it to 40 ppm/C.
+     - fixed
    * - SR2
      - The adjustable buffer cannot reach 0.8 V as planned.
      - A non-inverting stage fed by vref has a gain of at least 1, and a tap below its feedback point has a source resistance of 0.227 times the string.
@@ -307,8 +307,8 @@ These were found while the characterisation, the sizing and the resistor array w
      - The first budget gave the minimax of the two models 36 ppm/C at the worst corner. The first sizing predicted 37.53 ppm/C at sf with the body coefficient, where ngspice with an ideal amplifier gave 38.40 ppm/C at ss_cold. After RV5's repair the equations give 37.63 ppm/C and ngspice 37.68 ppm/C, both at sf with the body coefficient, against the revised budget line of 37.65 ppm/C.
      - medium
      - None in the sizing, since no ratio lowers the worst corner further. The 2.32 ppm/C left is about 0.47 mV at vref over the range, or 41 uV at the amplifier's input with a gain of 11.46, for the amplifier's drift, the ratio's quantisation and extraction. The amplifier stage keeps the specification's 35 uV for its drift's spread.
-     - ``antler size`` prints both worst corners at every run, and ``make predictions`` holds the equations to ngspice.
-     - open, ``bandgap:spec:tc*`` and ``antler:error-amplifier``
+     - ``antler size`` prints both worst corners at every run, and ``make predictions`` holds the equations to ngspice. The extracted block's figures, with the ratio re-solved by row C19, are in row C20.
+     - fixed
    * - C4
      - Magic wrote the resistor segments without their urpm layer, and the kit's extraction read them as res_generic_po.
      - In the first build of ``res_array`` the layout script counted DRC errors in the full rules before ``gds write``. The GDS then held urpm only in 80 nm slivers between segments, and ``signoff extract`` found 9 res_generic_po in the layout against 5 res_xhigh_po in the schematic. A short Magic script showed the same on three segments, with urpm present when the GDS was written before the check and absent after it.
@@ -321,8 +321,8 @@ These were found while the characterisation, the sizing and the resistor array w
      - ``res_array`` with its guard ring is 5,421.3 um2, against the 4,000 um2 that the architecture gives it. The row of 42 segments at 3.33 um is 143 um long with its ring, and the two routing channels of 7 and 4 metal2 tracks make up 15.4 um of its 37.9 um height.
      - low
      - None yet. The block's area is a stretch row of 20,000 um2, and the other lines of the budget sum to 13,400 um2, so the block can still meet it. Narrower tracks or fewer crossing links would shorten the channels.
-     - ``signoff run`` reports ``res_array.area_um2``.
-     - open, the stretch row ``area`` of the specification
+     - ``signoff run`` reports ``res_array.area_um2``, and ``bandgap.area_um2`` of 19,970 um2 meets the stretch row with Cf drawn over the resistor array.
+     - fixed
    * - C6
      - An ngspice b source took a brace's sum without brackets.
      - The first model 1 deck of the core wrote the card's coefficient as ``{-1.47e-3 + -5e-7 * sw_sky130_fd_pr__res_xhigh_po_rs} * (temper - 25)`` in a b source. ngspice put the brace's text in without brackets, so only the second term was scaled by the temperature, and the core gave 21.45 ppm/C at tt where the card gives about 34.
@@ -393,9 +393,9 @@ The review probed the layout check with small changes to the layout scripts, the
      - The emitter paths' wiring takes the TC margin.
      - An unmatched 25 ohm of metal in series with Q2 took ss from 38.4 to 40.8 ppm/C in the review's run.
      - high
-     - The block is extracted with wire resistance, the wiring of the two emitter paths is taken into the ratio, and the paths are matched within 5 ohm.
-     - None run here. The block is laid out in stage 5.
-     - open, ``antler:bandgap-layout``
+     - The block is extracted with wire resistance. ``antler wiring`` reads both paths from the extraction, from where the amplifier senses va and vb to the PNP emitters, and the sizing takes them into the ratio from ``design/bandgap.wiring.tcl``. A 10.49 ohm metal2 run on the ve2 route matches the Q1 unit's own emitter resistance (row C17).
+     - ``make wiring``: the va-Q1 path 24.72 ohm and the vb-R1-Q2 path 24.73 ohm, 0.01 ohm apart against 5 ohm. The ``wiring-`` cases of ``tests/extracted.test`` and ``tests/corebench.test``.
+     - fixed
    * - RV8
      - The kit's two libraries disagree on the resistor.
      - The library under ``libs.tech/ngspice`` applies the body tc1 of -1.47e-3 and gives 17.9 ppm/C at tt, where the combined library gives 36.6.
@@ -407,9 +407,9 @@ The review probed the layout check with small changes to the layout scripts, the
      - A jump in the temperature sweep is judged by a wide window.
      - A sweep that lost convergence jumped from 1.2175 V to 1.000 V at 50 C, which a window of 1.0 to 1.4 V does not flag.
      - medium
-     - The tc bench compares every point with its neighbour and prints a failing figure on a jump of more than 1%.
-     - None run here. The bench follows in stage 5.
-     - open, ``bandgap:spec:tc*``
+     - The tc bench compares every point with its neighbour and prints a failing figure on a step of more than 1%, on vref outside 1.0 to 1.4 V, and on branch drops more than 5% apart.
+     - ``tc-jump-past``, ``tc-window-low``, ``tc-branches-past`` and their neighbours within the limits in ``tests/benches.test``. In this stage's runs the check caught the roots at 855 V of row C13 and the state of row C15.
+     - fixed
 
 Stage 4 findings
 ----------------
@@ -443,9 +443,9 @@ Stage 4 findings
      - The amplifier's bias from the core's current gives the core a second operating point.
      - In a schematic run with the tail and bias units at W/L = 4 instead of 1, a wider pass device and a larger copy, the operating points at ss_cold and ff_cold held the pass gate at 0.11 and 0.16 V and vref at 1.51 and 1.87 V, with the pair and cascodes in triode. The tail then outruns what the long load can supply, and the loop latches.
      - high
-     - The tail units match the bias diode and sit in strong inversion, so the latch did not appear in the drawn design. The bench holds every operating point to the working point. The start-up circuit of stage 5 must not drive the core into this state, and its bench must show it.
-     - ``point-vref-high``, ``point-offset`` and ``point-currents-apart`` in ``tests/ampbench.test``, and the working-point row of ``make amp``. The start-up is open as ``antler:start-up``.
-     - open, ``antler:start-up``
+     - The tail units match the bias diode and sit in strong inversion. The start-up pulls the pass gate through a long nfet only while an inverter on vref sees it low, and lets go before vref reaches its working point. No latched state was found in the drawn block, and the one seen in this stage, row C15, was the simulator's.
+     - The start runs of ``make block`` settle within 1% of the working point at every corner, at most 27 us after the pass gate is let go, and the tc and vref benches find the working point at every corner and in every sample.
+     - fixed
    * - C10
      - A tight reltol sent ngspice's operating point to its transient fallback, which ended off the working point.
      - On the rc-extracted amplifier at reltol 1e-7, one Monte Carlo sample failed Newton, gmin and source stepping and reported 202 uV of offset from ngspice's transient operating point, where reltol 1e-6 and 1e-5 gave 11.2 uV.
@@ -459,11 +459,82 @@ Stage 4 findings
      - medium
      - The amplifier is extracted with capacitance only. At ff_hot the two extractions gave input offsets 1.1 uV apart and gain margins 0.001 dB apart. Stage 5 extracts the whole block with rc for the emitter paths, so its benches will meet the same mesh.
      - ``make amp`` on the c extraction. The comparison at ff_hot was a run made once while the bench was written.
-     - fixed for the amplifier, open for the block as ``antler:bandgap-layout``
+     - fixed, for the block by row C16
    * - C12
      - The gain at 1 kHz and the gain margin meet their limits by about 0.3 dB.
      - With the tail a copy of the PTAT core current, the amplifier's gain-bandwidth is 2.3 times higher at ff_hot than at ss_cold. The gain at 1 kHz is least at ss_cold and the gain margin at ff_hot, and the compensation capacitor sets both. In runs of the bench's ac step on the extracted amplifier, made while the capacitor was chosen, a side of 34 um gave a gain margin of 9.84 dB at ff_hot, and 36 um a gain of 44.98 dB at 1 kHz at ss_cold.
      - medium
      - The capacitor's side is 35.3 um, in the window between the two. The stage 5 block adds the wiring and Cf, and its own stability bench repeats the figures.
      - ``make amp``: 45.31 dB at 1 kHz at ss_cold and a gain margin of 10.30 dB at ff_hot.
+     - fixed
+
+Stage 5 findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 22 7 22 17 10
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - C13
+     - In ngspice's hspice mode, which signoff and the project's runner select, every point of a dc sweep is solved afresh.
+     - Each point of the schematic's temperature sweep needed gmin stepping, and at tt one point landed at 855 V. The amplifier bench's fs sweep on the extracted amplifier landed at -38,882 V at 5 C. The res_xhigh_po body's voltage coefficient, 1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2) with bp2 = -0.1228, turns the body negative past about 100 V across it, so a solve from far away finds false roots.
+     - high
+     - ``signoff/bandgap.toml`` sets ``unset ngbehavior`` in signoff's start-up file. The block bench and the amplifier bench's temperature sweeps run without a compatibility mode, so that each point starts from the last.
+     - The working-point checks of the tc bench, ``tc-jump-past`` in ``tests/benches.test``, the tc row at every corner, and the working-point rows of ``make amp`` and ``make block``.
+     - fixed
+   * - C14
+     - A direct operating point from a nodeset fails its first newton steps at every cold corner.
+     - gmin or source stepping then reached the working point, but in 1 to 3 of 280 schematic mismatch samples it drove a res_xhigh_po body past ngspice's range on the way, and the error line voided the run.
+     - medium
+     - The tc and vref benches and the block bench reach the working point at the end of a sweep of the supply from zero, in steps of 20 mV, each solved from the last. The start-up leaves the block no zero state on the way.
+     - The vref_sigma row's 280 samples on the extracted block, none voided.
+     - fixed
+   * - C15
+     - Temperatures set by ``option temp`` between sweeps left the extracted block's PNPs out of step.
+     - A loop of supply sweeps at -40, -35, -30 and -25 C ended at vref 1.45 V at ss_cold from -25 C on, with the Q2 emitters 44 mV under their VEB at that current. Started from that state at -25 C, a transient reached the working point in 10 us.
+     - medium
+     - The tc bench and the block bench sweep the temperature as the outer sweep of one dc analysis.
+     - Runs made while the bench was written. The tc row passes at every corner with every point on the working point.
+     - fixed
+   * - C16
+     - The block's ground mesh makes the rc extraction slow and hard to solve.
+     - The ground is 17,075 of the extraction's 17,980 resistors, many of 1e12 to 1e15 ohm after signoff's reduction, and one operating point took 4 to 18 s.
+     - medium
+     - ``antler collapse`` joins the pieces of vss into one node, and signoff simulates that netlist through the cell's ``extracted`` key. Every other net keeps its wiring. The joined ground leaves out the drop of the block's current in the ground mesh.
+     - The full_tt run of ``make block`` holds vref on the joined ground within 100 uV of the whole extraction at tt.
+     - fixed
+   * - C17
+     - The Q1 unit's own emitter resistance is not matched by the eight Q2 units.
+     - Each PNP unit carries about 24 ohm of emitter contacts and local interconnect inside the array. Q1 takes the branch current through one unit and Q2 through eight in parallel, so the drawn paths were 24.72 and 14.24 ohm, 10.48 ohm apart.
+     - medium
+     - A 10.49 ohm metal2 run on the ve2 route. The match holds at the nominal values only, since the Q1 unit's share is contacts and local interconnect while the run is metal2, so in silicon the two move apart over temperature. Simulation gives the extraction's resistors no temperature coefficient.
+     - ``make wiring``, 0.01 ohm apart.
+     - fixed
+   * - C18
+     - An nfet_01v8 at l = 20 um stopped ngspice's operating point at ss.
+     - With the start-up's inverter nfet at l = 20 um, the operating point at zero supply failed with an overflow at ss_cold and ss_hot. At l = 8 and 12 um it solved.
+     - low
+     - The inverter's nfet is 12 um long.
+     - The block bench's start and rest runs at ss_cold and ss_hot.
+     - fixed
+   * - C19
+     - The equations read the block's box tc with the card's body coefficient up to 2.27 ppm/C low.
+     - On the extracted block, with the emitter paths' wiring and the amplifier's offset in the equations, model 1 lies 1.34 to 2.27 ppm/C over the tool at every corner and model 0 0.73 to 0.94 ppm/C under it. The block's VEB1 shift from the coefficient is within 3% of VT ln of R1's change, the wiring is matched and taken in, and the amplifier's offset moves the figures by less than 0.3 ppm/C, so none of them explains it. The cause is not known.
+     - medium
+     - The sizing takes the block's measured differences, ``design/bandgap.block.tcl``, into the ratio, which moved the ratio from 9.4363 to 9.4253 and R2's trim segment from 13.08 to 12.75 um. ``make block`` writes the differences again at each run, and a second solve with them gave the same sizes.
+     - The tool-against-block rows of ``make block``. The model 1 row misses its 1 ppm/C, at 2.27 ppm/C at ff_cold, and is listed as ``miss:tc-body-prediction``.
+     - open, ``miss:tc-body-prediction``
+   * - C20
+     - The box TC margin of the drawn block.
+     - With an ideal amplifier the review's second simulation left 2.35 ppm/C under the limit. The block as first drawn reached 36.46 ppm/C in model 0 and 41.15 ppm/C in model 1 at sf, with the emitter paths 10.48 ohm apart.
+     - high
+     - The emitter paths are matched (row C17) and the ratio is re-solved with the block's measured differences (row C19).
+     - ``make block`` and ``make tc-body``: 38.14 ppm/C in model 0 at ss_cold and 38.14 ppm/C in model 1 at sf, a margin of 1.86 ppm/C. signoff's tc row on the extracted block gives the model 0 figures.
      - fixed

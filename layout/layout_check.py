@@ -13,7 +13,7 @@ install("layout check")
 
 import klayout.db as db  # noqa: E402
 
-from net_check import CONTACTS, LAYERS, METALS, CannotRun, load, pin_net, source_drain_layer, um  # noqa: E402
+from net_check import LAYERS, METALS, CannotRun, conductor_layers, load, pin_net, scratch_layer, um  # noqa: E402
 
 # device layers, GDS layer and datatype
 DEVICE_LAYERS = {
@@ -40,9 +40,13 @@ TERMINALS = ("emitter", "base", "collector")
 CUTS = ["licon", "mcon", "via", "via2", "via3", "via4"]
 NAMES = {"tap": "tap", "li1": "li1", "met1": "metal1"}
 
-# pins of the core's devices: each emitter's pin, and each resistor's ends
+# pins of the core's devices: each emitter's pin, and each resistor's ends. A cell that holds the
+# arrays and the amplifier as subcells has none of these pins in its top cell, so it is judged by
+# its devices instead. vref is left out of the resistors' pins that decide this, since the block
+# carries it as a port
 EMITTERS = {"q1": "e1", "q2": "e2"}
 RESISTORS = [("R1", "vb", "ve2"), ("R2a", "vref", "va"), ("R2b", "vref", "vb")]
+RESISTOR_PINS = ("va", "vb", "ve2")
 
 # the amplifier's input pair, one side a gate pin
 PAIR = ("inp", "inn")
@@ -130,20 +134,17 @@ class Extraction:
 
         # resistor heads conduct, bodies do not, so each head keeps its own net
         heads = region(layout, cell, DEVICE_LAYERS["poly"]) - region(layout, cell, DEVICE_LAYERS["polyres"])
-        scratch = layout.insert_layer(db.LayerInfo())
-        cell.shapes(scratch).insert(heads)
-        diff = source_drain_layer(layout, cell)
+        layers, joins = conductor_layers(layout, cell)
+        layers["poly"] = scratch_layer(layout, cell, heads)
 
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         l2n.threads = 1
         self.conductors = {}
-        for name, (layer, datatype) in LAYERS.items():
-            index = diff if name == "diff" else layout.layer(layer, datatype)
+        for name, index in layers.items():
             self.conductors[name] = l2n.make_layer(index, name)
-        self.conductors["poly"] = l2n.make_layer(scratch, "poly")
         for conductor in self.conductors.values():
             l2n.connect(conductor)
-        for lower, upper in CONTACTS + [("poly", "licon")]:
+        for lower, upper in joins + [("poly", "licon")]:
             l2n.connect(self.conductors[lower], self.conductors[upper])
         l2n.extract_netlist()
         self.l2n = l2n
@@ -152,6 +153,9 @@ class Extraction:
         self.pins = {}
         self.net = self.pin(net_name)[0]
         self.net_shapes = {}
+
+    def labelled(self, names):
+        return any(port[0] in names for port in self.found)
 
     def pin(self, name):
         if name not in self.pins:
@@ -280,6 +284,9 @@ class Checker:
         self.extraction = Extraction(self.layout, self.cell, found, net_name)
         self.well = self.extraction.pin(well_name)[0] if well_name else None
         self.faults = []
+        if self.extraction.same(self.well, self.extraction.net):
+            self.faults.append(f"{well_name} and {net_name} are one net")
+        self.emitter_pins = self.extraction.labelled(EMITTERS.values())
         self.units = self.find_units()
         self.segments = self.find_segments()
         self.transistors = self.find_transistors()
@@ -310,12 +317,15 @@ class Checker:
     def different(self, first, second):
         return abs(first - second) > self.limit(DUMMY_SIZE)
 
-    # pnp units, one a marker, each Q1 or Q2 by the pin its emitter reaches
+    # pnp units, one a marker, each Q1 or Q2 by the pin its emitter reaches. Without emitter pins
+    # every unit whose emitter leaves it untied is a core unit, told Q1 or Q2 later by its array
     def find_units(self):
         markers = self.shapes("pnp").merged()
         if markers.is_empty():
             return []
-        pins = {role: self.extraction.pin(name) for role, name in EMITTERS.items()}
+        pins = {}
+        if self.emitter_pins:
+            pins = {role: self.extraction.pin(name) for role, name in EMITTERS.items()}
         nwell = self.shapes("nwell")
         diff = self.shapes("diff")
         tap = self.shapes("tap").merged()
@@ -351,8 +361,9 @@ class Checker:
             if not shorted:
                 unit.role = "core"
                 unit.emitter_net = net
-                self.faults.append(f"PNP unit at {self.where(unit.marker)} has its emitter on neither "
-                                   f"{EMITTERS['q1']}, {EMITTERS['q2']} nor {self.net_name}")
+                if self.emitter_pins:
+                    self.faults.append(f"PNP unit at {self.where(unit.marker)} has its emitter on neither "
+                                       f"{EMITTERS['q1']}, {EMITTERS['q2']} nor {self.net_name}")
         return units
 
     # res_xhigh_po segments, one a poly piece under the poly resistor marker
@@ -386,7 +397,29 @@ class Checker:
             groups.append(self.pnp_array(members))
         return sorted(groups, key=lambda array: (array.frame.left, array.frame.bottom))
 
+    # without emitter pins, Q1 is the core unit that stands alone on its emitter net and Q2 the
+    # units that share the other
+    def unit_roles(self, units):
+        nets = {}
+        for unit in units:
+            if unit.role == "core":
+                nets.setdefault(unit.emitter_net.cluster_id, []).append(unit)
+        if len(nets) != 2:
+            return [f"PNP array: the emitters of its core units are on {len(nets)} nets, not 2"]
+        fewer, more = sorted(nets.values(), key=len)
+        if len(fewer) == len(more):
+            return [f"PNP array: both emitter nets of its core units hold {len(fewer)} units, "
+                    f"so Q1 cannot be told from Q2"]
+        for role, members in (("q1", fewer), ("q2", more)):
+            for unit in members:
+                unit.role = role
+        return []
+
+    def emitter_name(self, role):
+        return EMITTERS[role] if self.emitter_pins else f"the {role.upper()} emitter net"
+
     def pnp_array(self, units):
+        roles = [] if self.emitter_pins else self.unit_roles(units)
         width = units[0].marker.width()
         height = units[0].marker.height()
         step_x = common_step([unit.marker.left for unit in units], width // 2)
@@ -426,6 +459,7 @@ class Checker:
             frame += slot_box(slot)
         array = Array("PNP array", units, frame, [unit.marker for unit in units], max(step_x, step_y))
         array.grid = (slots, every, top, left)
+        array.faults += roles
 
         for slot in sorted(required - set(slots), key=lambda slot: (-slot[0], slot[1])):
             array.faults.append(f"PNP array: dummy position row {top - slot[0]} col {slot[1] - left} "
@@ -441,7 +475,7 @@ class Checker:
                     array.faults.append(f"PNP array: dummy at {self.where(unit.marker)} has its {terminal} "
                                         f"not tied to {self.net_name} in metal")
         array.faults += self.unit_dummies(ordered)
-        array.faults += self.unit_matching(ordered)
+        array.faults += self.unit_matching(ordered, not roles)
         return array
 
     # every dummy the device and emitter size of the core units
@@ -465,14 +499,14 @@ class Checker:
         return faults
 
     # one Q1 at the array's centre, the centroid of Q2 there too, and the same cuts on every emitter path
-    def unit_matching(self, units):
+    def unit_matching(self, units, told):
         faults = []
         q1 = [unit for unit in units if unit.role == "q1"]
         q2 = [unit for unit in units if unit.role == "q2"]
-        if len(q1) != 1:
-            faults.append(f"PNP array: {len(q1)} units reach {EMITTERS['q1']}, not 1")
-        if not q2:
-            faults.append(f"PNP array: no unit reaches {EMITTERS['q2']}")
+        if len(q1) != 1 and told:
+            faults.append(f"PNP array: {len(q1)} units reach {self.emitter_name('q1')}, not 1")
+        if not q2 and told:
+            faults.append(f"PNP array: no unit reaches {self.emitter_name('q2')}")
         box = db.Box()
         for unit in units:
             box += unit.marker
@@ -494,19 +528,24 @@ class Checker:
                               f"at {self.point(*middle)}, over {CENTRE_OFFSET:.3f} um")
 
         paths = {id(unit): self.emitter_path(unit) for unit in q1 + q2}
+        if paths and not self.emitter_pins:
+            used = [index for index, cut in enumerate(CUTS) if any(path[cut] for path in paths.values())]
+            levels = CUTS[:max(used, default=0) + 1]
+            paths = {key: {cut: path[cut] for cut in levels} for key, path in paths.items()}
         if paths:
             usual = most_common(tuple(path.items()) for path in paths.values())
             for unit in q1 + q2:
                 path = paths[id(unit)]
                 if tuple(path.items()) != usual:
                     faults.append(f"PNP array: {unit.role.upper()} unit at {self.where(unit.marker)} reaches "
-                                  f"{EMITTERS[unit.role]} through {self.counts(path)}, "
+                                  f"{self.emitter_name(unit.role)} through {self.counts(path)}, "
                                   f"where the other core units have {self.counts(dict(usual))}")
         return faults
 
-    # contacts and vias on the unit's emitter net inside the unit, from the diffusion up to the pin's metal
+    # contacts and vias on the unit's emitter net inside the unit, from the diffusion up to the pin's
+    # metal, or up to the top without a pin
     def emitter_path(self, unit):
-        levels = CUTS[:METALS.index(unit.pin_metal) + 1]
+        levels = CUTS[:METALS.index(unit.pin_metal) + 1] if unit.pin_metal else CUTS
         return {cut: self.extraction.cuts(unit.emitter_net, cut, unit.marker) for cut in levels}
 
     def counts(self, path):
@@ -515,8 +554,10 @@ class Checker:
     def point(self, x, y):
         return f"({float(x) * self.layout.dbu:.3f}, {float(y) * self.layout.dbu:.3f}) um"
 
-    # rows: bodies level with each other, then split where the row breaks off
+    # rows: bodies level with each other, then split where the row breaks off or where a p-tap, the
+    # side of a guard ring, stands between neighbours
     def group_segments(self):
+        taps = self.shapes("tap") - self.shapes("nwell")
         levels = []
         for segment in sorted(self.segments, key=lambda segment: segment.outline.center().y):
             outline = segment.outline
@@ -536,13 +577,21 @@ class Checker:
             step = common_step([segment.centre_x for segment in level], least // 2)
             row = [level[0]]
             for segment in level[1:]:
-                if step is not None and segment.centre_x - row[-1].centre_x > ROW_BREAK * step:
+                apart = step is not None and segment.centre_x - row[-1].centre_x > ROW_BREAK * step
+                if apart or self.tap_between(taps, row[-1].outline, segment.outline):
                     rows.append(row)
                     row = []
                 row.append(segment)
             rows.append(row)
         return sorted((self.resistor_row(row) for row in rows),
                       key=lambda array: (array.frame.left, array.frame.bottom))
+
+    def tap_between(self, taps, first, second):
+        bottom = max(first.bottom, second.bottom)
+        top = min(first.top, second.top)
+        if second.left <= first.right or top <= bottom:
+            return False
+        return not (taps & db.Region(db.Box(first.right, bottom, second.left, top))).is_empty()
 
     def resistor_row(self, segments):
         least = min(segment.outline.width() for segment in segments)
@@ -620,14 +669,22 @@ class Checker:
             links.setdefault(first, []).append((segment, second))
             links.setdefault(second, []).append((segment, first))
 
+        if self.units and not self.extraction.labelled(RESISTOR_PINS):
+            chains, traced = self.core_chains(links)
+            faults += traced
+        else:
+            chains = []
+            for name, start, end in RESISTORS:
+                begin = self.extraction.pin(start)[0].cluster_id
+                finish = self.extraction.pin(end)[0].cluster_id
+                chain = self.chain(links, begin, finish)
+                if not chain:
+                    faults.append(f"resistor row: no chain of segments joins {start} to {end} for {name}")
+                    continue
+                chains.append((name, chain))
+
         centroids = []
-        for name, start, end in RESISTORS:
-            begin = self.extraction.pin(start)[0].cluster_id
-            finish = self.extraction.pin(end)[0].cluster_id
-            chain = self.chain(links, begin, finish)
-            if not chain:
-                faults.append(f"resistor row: no chain of segments joins {start} to {end} for {name}")
-                continue
+        for name, chain in chains:
             weight = sum(segment.size[1] for segment in chain)
             moment = sum(segment.size[1] * Fraction(segment.body.left + segment.body.right, 2) for segment in chain)
             centroids.append((name, moment / weight))
@@ -644,6 +701,11 @@ class Checker:
 
     # breadth first over the segments, from one pin's net to the other's
     def chain(self, links, begin, finish):
+        steps = self.walk(links, begin, finish)
+        return [segment for segment, _ in steps] if steps else None
+
+    # the segments from one net to another in order, each with the net it reaches
+    def walk(self, links, begin, finish):
         if begin == finish:
             return None
         previous = {begin: None}
@@ -656,12 +718,56 @@ class Checker:
                     queue.append(other)
         if finish not in previous:
             return None
-        chain = []
+        steps = []
         net = finish
         while previous[net] is not None:
-            segment, net = previous[net]
-            chain.append(segment)
-        return chain
+            segment, before = previous[net]
+            steps.append((segment, net))
+            net = before
+        return steps[::-1]
+
+    # without the resistors' pins, the chain from Q1's emitter to Q2's holds R2a, R2b and R1 in that
+    # order, and it breaks at vref and vb, the two nets along it that meet a device
+    def core_chains(self, links):
+        nets = {}
+        for unit in self.units:
+            if unit.role in EMITTERS:
+                nets.setdefault(unit.role, set()).add(unit.emitter_net.cluster_id)
+        if any(len(nets.get(role, ())) != 1 for role in EMITTERS):
+            return [], ["resistor row: no single Q1 and Q2 emitter net to trace R1, R2a and R2b between"]
+        (begin,), (finish,) = nets["q1"], nets["q2"]
+        steps = self.walk(links, begin, finish)
+        if not steps:
+            return [], ["resistor row: no chain of segments joins the Q1 emitter net to the Q2 emitter net"]
+        found = {net.cluster_id: net for segment in self.segments for net in segment.nets if net is not None}
+
+        # heads counted in the rows of the chain alone, since vref may also feed a segment of another row
+        chain = {id(segment) for segment, _ in steps}
+        rows = [row for row in self.rows if any(id(segment) in chain for segment in row.members)]
+        heads = Counter(net.cluster_id for row in rows for segment in row.members for net in segment.nets
+                        if net is not None)
+        joined = [net for _, net in steps[:-1] if heads[net] > 2]
+        if joined:
+            return [], [f"resistor row: {heads[net]} segment heads share one net along the chain from the Q1 "
+                        f"emitter net to the Q2 emitter net, where a link joins 2, over "
+                        f"{self.where(self.extraction.extent(found[net]))}" for net in joined]
+        taps = [index for index, (_, net) in enumerate(steps[:-1]) if self.meets_device(found[net])]
+        if len(taps) != 2:
+            return [], [f"resistor row: the chain of segments from the Q1 emitter net to the Q2 emitter net "
+                        f"meets a device at {len(taps)} nets along it, not 2"]
+        segments = [segment for segment, _ in steps]
+        first, second = taps
+        return [("R1", segments[second + 1:]), ("R2a", segments[:first + 1]),
+                ("R2b", segments[first + 1:second + 1])], []
+
+    # a net meets a device on diffusion, or on poly across diffusion, a gate
+    def meets_device(self, net):
+        l2n = self.extraction.l2n
+        conductors = self.extraction.conductors
+        if not l2n.shapes_of_net(net, conductors["diff"], True).is_empty():
+            return True
+        poly = l2n.shapes_of_net(net, conductors["poly"], True)
+        return not poly.interacting(self.shapes("diff")).is_empty()
 
     # mos devices, one a piece of diffusion with the gates across it, nfet or pfet by its implant.
     # A gate's length runs between the two strips of diffusion beside it
@@ -714,40 +820,100 @@ class Checker:
     def on_nets(self, transistor):
         return {net.cluster_id for net in transistor.nets if net is not None}
 
-    # the amplifier: the input pair by the pins on its gates, the load by its drains, the dummies at
-    # the ends of their rows, and one guard ring around all the devices
+    # the amplifier: the input pair by the pins on its gates or else by its devices, the load by its
+    # drains, the dummies at the ends of their rows, and one guard ring around all its devices
     def amplifier(self):
-        frame = db.Box()
-        for transistor in self.transistors:
-            frame += transistor.outline
         active = [transistor for transistor in self.transistors if transistor.kind and not transistor.dummy]
-
-        pair = []
-        for name in PAIR:
-            net = self.extraction.pin(name)[0]
-            side = [transistor for transistor in active if self.extraction.same(transistor.gates[0], net)]
-            pair.append((name, side))
+        faults = []
+        if self.extraction.labelled(PAIR):
+            pair = []
+            for name in PAIR:
+                net = self.extraction.pin(name)[0]
+                side = [transistor for transistor in active if self.extraction.same(transistor.gates[0], net)]
+                pair.append((name, side))
+        else:
+            pair, faults = self.pair_by_devices(active)
         units = [transistor for _, side in pair for transistor in side]
-        outlines = [transistor.outline for transistor in self.transistors]
+
+        devices = self.enclosed(units)
+        active = [transistor for transistor in active if transistor in devices]
+        frame = db.Box()
+        for transistor in devices:
+            frame += transistor.outline
+        outlines = [transistor.outline for transistor in devices]
         least = min(outline.width() for outline in outlines)
         step = common_step([transistor.centre_x for transistor in units], least // 2)
         step = step or max(outline.width() for outline in outlines)
-        array = Array("amplifier", self.transistors, frame, outlines, step)
+        array = Array("amplifier", devices, frame, outlines, step)
+        array.faults += faults
 
         for name, side in pair:
             if not side:
                 array.faults.append(f"input pair: no unit has its gate on {name}")
-        if all(side for _, side in pair):
+        if pair and all(side for _, side in pair):
             array.faults += self.matched("input pair", pair)
-        array.faults += self.row_dummies("input pair", units)
-        if any(transistor.kind == "pfet" for transistor in self.transistors):
-            array.faults += self.load([transistor for transistor in active if transistor not in units])
+        array.faults += self.row_dummies("input pair", units, devices)
+        if any(transistor.kind == "pfet" for transistor in devices):
+            array.faults += self.load([transistor for transistor in active if transistor not in units], devices)
         return array
+
+    # the input pair without its pins: units whose gates are on nets that meet no source or drain,
+    # so driven from outside the amplifier, on two such nets whose units share a source net off the
+    # rails, the tail. The sides are named in order along x
+    def pair_by_devices(self, active):
+        strips = set()
+        for transistor in self.transistors:
+            strips |= self.on_nets(transistor)
+        rails = {self.extraction.net.cluster_id}
+        if self.well is not None:
+            rails.add(self.well.cluster_id)
+        inputs = {}
+        for transistor in active:
+            gates = {gate.cluster_id if gate is not None else None for gate in transistor.gates}
+            if len(gates) != 1 or None in gates or gates & strips:
+                continue
+            inputs.setdefault((transistor.kind, gates.pop()), []).append(transistor)
+
+        couples = []
+        keys = sorted(inputs, key=lambda key: min((transistor.centre_x, transistor.outline.bottom)
+                                                  for transistor in inputs[key]))
+        for index, first in enumerate(keys):
+            for second in keys[index + 1:]:
+                shared = set()
+                for transistor in inputs[first]:
+                    shared |= self.on_nets(transistor)
+                other = set()
+                for transistor in inputs[second]:
+                    other |= self.on_nets(transistor)
+                if first[0] == second[0] and (shared & other) - rails:
+                    couples.append((inputs[first], inputs[second]))
+        if len(couples) != 1:
+            return [], [f"input pair: {len(couples)} pairs of units have their gates on two nets that meet no "
+                        f"source or drain and share a source net, not 1"]
+        return [("first", couples[0][0]), ("second", couples[0][1])], []
+
+    # the devices inside the smallest closed guard ring around the input pair, or every device of the
+    # cell when no closed ring surrounds the pair
+    def enclosed(self, units):
+        if not units:
+            return self.transistors
+        inside = []
+        for piece in self.tap_pieces().each():
+            if not piece.holes():
+                continue
+            outline = db.Region(db.Polygon(list(piece.each_point_hull())))
+            if all((db.Region(unit.outline) - outline).is_empty() for unit in units):
+                inside.append((outline.area(), outline))
+        if not inside:
+            return self.transistors
+        outline = min(inside, key=lambda item: item[0])[1]
+        return [transistor for transistor in self.transistors
+                if (db.Region(transistor.outline) - outline).is_empty()]
 
     # the load: pfet units with a strip on the well net, another off it, and the gate on none of their
     # own strips, so that diode-connected devices stay out, on two drain nets. The input side is the
     # one whose drain net shares a device with the load's gate net, through the cascode on that side
-    def load(self, active):
+    def load(self, active, devices):
         well = self.rail("pfet")[0].cluster_id
         units = []
         for transistor in active:
@@ -775,7 +941,7 @@ class Checker:
             names = ["first", "second"]
         named = [(name, side) for name, (_, side) in zip(names, sides)]
         faults += self.matched("load", sorted(named, key=lambda side: side[0] != "input"))
-        faults += self.row_dummies("load", units)
+        faults += self.row_dummies("load", units, devices)
         return faults
 
     # two sides of equal count and total gate width, one gate length, and one gate centroid
@@ -814,7 +980,7 @@ class Checker:
 
     # at both ends of each row of units, within EMPTY_POSITION steps, a dummy with every terminal on
     # the rail and of the device and size of the units on both sides
-    def row_dummies(self, name, units):
+    def row_dummies(self, name, units, devices):
         rows = []
         for transistor in sorted(units, key=lambda transistor: (transistor.outline.bottom, transistor.outline.left)):
             for row in rows:
@@ -831,7 +997,7 @@ class Checker:
             step = common_step([transistor.centre_x for transistor in row], least // 2) or least
             rail, rail_name = self.rail(row[0].kind)
             for side, end, sign in (("left", row[0], -1), ("right", row[-1], 1)):
-                beside = [transistor for transistor in self.transistors if transistor not in row
+                beside = [transistor for transistor in devices if transistor not in row
                           and transistor.level(end) and sign * (transistor.centre_x - end.centre_x) > 0]
                 nearest = min(beside, key=lambda transistor: abs(transistor.centre_x - end.centre_x), default=None)
                 if nearest is None or abs(nearest.centre_x - end.centre_x) > EMPTY_POSITION * step:
@@ -876,14 +1042,18 @@ class Checker:
                           f"the active units {self.length(length)} um")
         return faults
 
-    # guard rings: p-tap outside every well and every pnp unit
-    def find_rings(self):
-        arrays = self.pnp_arrays + self.rows + self.amplifiers
+    # p-tap outside every well and every pnp unit
+    def tap_pieces(self):
         units = db.Region()
         for unit in self.units:
             units.insert(unit.marker)
         margin = round(0.05 / self.layout.dbu)
-        pieces = (self.shapes("tap") - self.shapes("nwell")).merged().not_inside(units.sized(margin))
+        return (self.shapes("tap") - self.shapes("nwell")).merged().not_inside(units.sized(margin))
+
+    # guard rings
+    def find_rings(self):
+        arrays = self.pnp_arrays + self.rows + self.amplifiers
+        pieces = self.tap_pieces()
 
         devices = []
         for array in arrays:

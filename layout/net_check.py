@@ -47,6 +47,12 @@ LABEL_DATATYPE = 5
 PIN_DATATYPE = 16
 POLY = (66, 20)
 NWELL = (64, 20)
+PNP = (82, 44)
+
+# MIM capacitor top plates, each with its layer, the cut that lands on it and the metal above. The
+# cuts stand on the plate right over the bottom plate's metal, so a cut over a top plate joins the
+# metal above and the plate alone
+PLATES = [("capm", (89, 44), "via3", "met4"), ("cap2m", (97, 44), "via4", "met5")]
 
 USAGE = "usage: net_check.py GDS CELL NET [WELL_NET]"
 
@@ -100,26 +106,44 @@ def load(path, cell_name):
     return layout, cell, found
 
 
+def scratch_layer(layout, cell, shapes):
+    scratch = layout.insert_layer(db.LayerInfo())
+    cell.shapes(scratch).insert(shapes)
+    return scratch
+
+
 # diffusion with every gate cut out, so that a transistor's source and drain stay apart. The
 # drawn diffusion runs on under its gates, and read whole it would join them
 def source_drain_layer(layout, cell):
     diff = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["diff"])))
     poly = db.Region(cell.begin_shapes_rec(layout.layer(*POLY)))
-    scratch = layout.insert_layer(db.LayerInfo())
-    cell.shapes(scratch).insert(diff - poly)
-    return scratch
+    return scratch_layer(layout, cell, diff - poly)
+
+
+# the layer of each conductor, and the pairs that join, with the cuts over top plates apart
+def conductor_layers(layout, cell):
+    layers = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+    layers["diff"] = source_drain_layer(layout, cell)
+    joins = list(CONTACTS)
+    for plate, spec, cut, above in PLATES:
+        plates = db.Region(cell.begin_shapes_rec(layout.layer(*spec)))
+        cuts = db.Region(cell.begin_shapes_rec(layers[cut]))
+        layers[cut] = scratch_layer(layout, cell, cuts - plates)
+        layers[plate] = layout.layer(*spec)
+        layers[f"{plate} {cut}"] = scratch_layer(layout, cell, cuts & plates)
+        joins += [(plate, f"{plate} {cut}"), (f"{plate} {cut}", above)]
+    return layers, joins
 
 
 def extract(layout, cell):
-    diff = source_drain_layer(layout, cell)
+    layers, joins = conductor_layers(layout, cell)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     l2n.threads = 1
     regions = {}
-    for name, (layer, datatype) in LAYERS.items():
-        index = diff if name == "diff" else layout.layer(layer, datatype)
+    for name, index in layers.items():
         regions[name] = l2n.make_layer(index, name)
         l2n.connect(regions[name])
-    for lower, upper in CONTACTS:
+    for lower, upper in joins:
         l2n.connect(regions[lower], regions[upper])
     for metal in METALS:
         text = l2n.make_text_layer(layout.layer(LAYERS[metal][0], LABEL_DATATYPE), metal + "_label")
@@ -163,15 +187,24 @@ def check(path, cell_name, net_name, well_name=None):
         raise CannotRun(f"{cell_name} has no tap")
 
     # every tap reaches its net through contacts and metal, not through the substrate or a well.
-    # With a well net, taps in an n-well reach it and the others reach the net
+    # With a well net, taps in an n-well reach it and the others reach the net. A PNP unit's base is
+    # an n-tap in its own well and is tied to the net, as the p-taps are
+    plain = set()
     if well_name is None:
         groups = [("tap", net, net_name, taps)]
     else:
         well, _, _, well_faults = pin_net(layout, cell, l2n, regions, found, well_name)
         faults += well_faults
+        if not any(name == well_name and not pin.is_empty() for name, _, _, pin in found):
+            plain.add(well_name)
         nwell = db.Region(cell.begin_shapes_rec(layout.layer(*NWELL)))
-        groups = [("p-tap", net, net_name, (taps - nwell).merged()),
-                  ("n-tap", well, well_name, (taps & nwell).merged())]
+        units = db.Region(cell.begin_shapes_rec(layout.layer(*PNP)))
+        ntaps = (taps & nwell).merged()
+        bases = ntaps.inside(units)
+        groups = [("p-tap", net, net_name, (taps - nwell).merged())]
+        if not bases.is_empty():
+            groups.append(("PNP base", net, net_name, bases))
+        groups.append(("n-tap", well, well_name, ntaps.not_inside(units)))
     for kind, rail, rail_name, pieces in groups:
         loose = (pieces - l2n.shapes_of_net(rail, regions["tap"], True)).merged()
         for piece in sorted(loose.each(), key=lambda piece: (piece.bbox().left, piece.bbox().bottom)):
@@ -180,9 +213,24 @@ def check(path, cell_name, net_name, well_name=None):
         for piece in nwell.merged().not_interacting(taps).each():
             faults.append(f"n-well at {um(layout, piece.bbox())} has no tap")
 
-    # a via stack dropped on a pin from above must meet nothing of another net
+    # labels of different names on one net are a short between them
+    names = {}
+    for name, metal, point, _ in found:
+        own = l2n.probe_net(regions[metal], point)
+        if own is not None:
+            names.setdefault(own.cluster_id, {}).setdefault(name, point)
+    for named in names.values():
+        if len(named) > 1:
+            ordered = sorted(named)
+            places = ", ".join(f"{name} at {point_um(layout, named[name])}" for name in ordered)
+            faults.append(f"{', '.join(ordered[:-1])} and {ordered[-1]} are one net, labelled {places}")
+
+    # a via stack dropped on a pin from above must meet nothing of another net. A well net that no
+    # label marks as a port is an inner net of the cell, and its plain labels need no pin shape
     pins = 0
     for name, metal, point, pin in found:
+        if name in plain:
+            continue
         if pin.is_empty():
             faults.append(f"port {name} on {metal} has no pin shape")
             continue

@@ -398,6 +398,24 @@ test minimax-orders {the worst of two corners is the same in both orders} -body 
         [lindex [antler::bandgap::minimax_tc [dict create {b 0} $b {a 0} $a] 11.0 165] 0]
 } -result {{b 0} {b 0} {a 0} {a 0}}
 
+test minimax-corrections {a block's measured difference added to one corner makes it the worst, in either order} -body {
+    set a [rows 1.98e-3 2e-4]
+    set b [rows 2.02e-3 2e-4]
+    set corrections {{a 0} 50.0}
+    list [lindex [antler::bandgap::minimax_tc [dict create {a 0} $a {b 0} $b] 9.0 165 $corrections] 0] \
+        [lindex [antler::bandgap::minimax_tc [dict create {b 0} $b {a 0} $a] 9.0 165 $corrections] 0]
+} -result {{a 0} {a 0}}
+
+test best-ratio-corrections {a correction that raises one corner moves the least ratio toward that corner's own} -body {
+    set a [rows 1.98e-3 2e-4]
+    set b [rows 2.02e-3 2e-4]
+    set table [dict create {a 0} $a {b 0} $b]
+    set own [lindex [antler::bandgap::best_ratio [dict create {b 0} $b] 165 6.0 14.0] 0]
+    set plain [lindex [antler::bandgap::best_ratio $table 165 6.0 14.0] 0]
+    set moved [lindex [antler::bandgap::best_ratio $table 165 6.0 14.0 {{b 0} 1.0}] 0]
+    expr {abs($moved - $own) + 1e-4 < abs($plain - $own)}
+} -result 1
+
 test best-ratio-flat {one corner flat at a ratio of 10 is found} -body {
     lassign [antler::bandgap::best_ratio [dict create {tt 0} [rows 2e-3 2e-4]] 165 6.0 14.0] ratio worst
     list [near $ratio 10.0 1e-6] [expr {[lindex $worst 1] < 0.01}] [lindex $worst 0]

@@ -5,7 +5,7 @@ set antler [file join $root bin antler]
 set cases [file join $root tests cases]
 source [file join $root tests common.tcl]
 
-set usage "usage: antler corners\n       antler characterise CORNER\n       antler size\n       antler predictions\n       antler dveb NETLIST\n       antler ratio NETLIST\n       antler amp-runs\n       antler amp-run NAME AMP RES PNP\n       antler amp AMP RES PNP\n       antler sim DECK FIGURE..."
+set usage "usage: antler corners\n       antler characterise CORNER\n       antler size\n       antler predictions\n       antler dveb NETLIST\n       antler ratio NETLIST\n       antler amp-runs\n       antler amp-run NAME AMP RES PNP\n       antler amp AMP RES PNP\n       antler block-runs\n       antler block-run NAME NETLIST FULL\n       antler block\n       antler tc-body\n       antler wiring NETLIST\n       antler collapse NETLIST OUTPUT\n       antler sim DECK FIGURE..."
 
 proc antler {args} {
     global antler
@@ -79,7 +79,7 @@ test amp-runs {the bench's runs are its corners, its sweeps and its samples} -bo
     lassign [antler amp-runs] code text
     set names [split [string trim $text] \n]
     list $code [lrange $names 0 7] [llength $names] [lindex $names end]
-} -result {0 {ac_tt ac_ss_cold ac_ss_hot ac_ff_cold ac_ff_hot sweep_tt sweep_ss_cold sweep_ff_cold} 48 sample_40}
+} -result {0 {ac_tt ac_ss_cold ac_ss_hot ac_ff_cold ac_ff_hot sweep_tt sweep_ss_cold sweep_ff_cold} 50 sample_40}
 
 test amp-run-unknown {a run the bench does not have fails} -body {
     lassign [antler amp-run ac_nokit [file join $root cells error_amp.spice] [file join $root cells res_array.spice] [file join $root cells pnp_array.spice]] code text

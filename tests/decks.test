@@ -9,6 +9,12 @@ package require antler
 set decks [lsort [concat [glob -directory [file join $root char] *.sp] [glob -directory [file join $root benches] *.sp]]]
 set combined [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 
+# the sign-off benches, whose models and cells signoff itself supplies
+set signed {}
+foreach {- path} [regexp -all -inline {deck = "([^"]+)"} [antler::char::read_text [file join $root signoff bandgap.toml]]] {
+    lappend signed [file join $root $path]
+}
+
 # lines of a deck that load models or netlists, each as it is written
 proc loads {path} {
     set found {}
@@ -32,9 +38,30 @@ test models-nokit {a kit the runner does not know fails} -body {
     antler::spice::models nokit
 } -returnCodes error -match glob -result {kit 'nokit' is not known*}
 
-test decks-models-field {every deck has the models field, and loads nothing but its fields} -body {
+test signed-found {signoff runs the tc and vref benches} -body {
+    lmap path $signed {file tail $path}
+} -result {tc.sp vref.sp}
+
+test signed-loads-nothing {a sign-off bench loads no models and no netlist of its own} -body {
+    set wrong {}
+    foreach deck $signed {
+        set text [antler::char::read_text $deck]
+        if {[regexp {@\w+@} $text]} {
+            lappend wrong "[file tail $deck]: a field"
+        }
+        foreach line [loads $deck] {
+            lappend wrong "[file tail $deck]: $line"
+        }
+    }
+    set wrong
+} -result {}
+
+test decks-models-field {every deck of the project's own has the models field, and loads nothing but its fields} -body {
     set wrong {}
     foreach deck $decks {
+        if {$deck in $signed} {
+            continue
+        }
         set text [antler::char::read_text $deck]
         if {[regexp -all {@models@} $text] != 1} {
             lappend wrong "[file tail $deck]: [regexp -all {@models@} $text] models fields"

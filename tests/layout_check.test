@@ -46,6 +46,14 @@ exec $python [file join $cases draw_amp_cases.py] $work \
     amp_load_swapped amp_load_dummy_missing amp_load_dummy_untied amp_ring_gap amp_ring_side \
     amp_no_pair_label 2>@1
 
+# small blocks drawn at test time, the PNP array, the core row and the amplifier as subcells whose
+# pins are not in the top cell, beside the core row a filter row and below it a compensation row
+# drawn flat, and vdd_f a plain label
+exec $python [file join $cases draw_block_cases.py] $work \
+    block_whole block_flat block_filter_dummy_missing block_filter_ring_gap block_no_well_label \
+    block_pnp_corner block_pnp_q1_swapped block_pnp_q1_low block_core_swapped block_pair_swapped \
+    block_vb_unrouted block_emitters_joined block_well_shorted block_core_links_joined 2>@1
+
 proc drawn {name} {
     global work
     return [file join $work $name.gds]
@@ -475,6 +483,76 @@ amp layout check: amplifier: guard ring has no mcon for 13.130 um on its left si
 amp layout check: amplifier: guard ring has no mcon for 24.130 um on its left side, at (-17.600, 0.085) to (-17.000, 24.215) um
 amp layout check: 0 PNP units in 0 arrays, 0 resistor segments in 0 rows, 15 MOS devices, 12 faults: fail}}
 
+test block-whole {a block with its arrays and amplifier found by their devices inside subcells passes} -body {
+    layout_check [drawn block_whole] block vss vdd_f
+} -result {0 {block layout check: 25 PNP units in 1 arrays, 15 resistor segments in 3 rows, 16 MOS devices, 0 faults: pass}}
+
+test block-flat {the same block drawn flat, with no label but its own, passes} -body {
+    layout_check [drawn block_flat] block vss vdd_f
+} -result {0 {block layout check: 25 PNP units in 1 arrays, 15 resistor segments in 3 rows, 16 MOS devices, 0 faults: pass}}
+
+test block-roles {Q1 and Q2 told apart by their emitter nets are the design's map} -body {
+    layout_check --roles [drawn block_whole] block vss vdd_f
+} -result [list 0 $planned]
+
+test block-filter-dummy-missing {a filter row without its left dummy fails at its new end} -body {
+    layout_check [drawn block_filter_dummy_missing] block vss vdd_f
+} -result {1 {block layout check: resistor row: no dummy at the left end, the end segment at (75.000, 0.000) to (76.000, 14.000) um is not tied to vss
+block layout check: 25 PNP units in 1 arrays, 14 resistor segments in 3 rows, 16 MOS devices, 1 faults: fail}}
+
+test block-filter-ring-gap {a filter row ring whose tap is cut by one 5 nm step fails at the cut} -body {
+    layout_check [drawn block_filter_ring_gap] block vss vdd_f
+} -result {1 {block layout check: resistor row: guard ring is not closed, gap at (83.100, 7.050) to (83.700, 7.055) um
+block layout check: 25 PNP units in 1 arrays, 15 resistor segments in 3 rows, 16 MOS devices, 1 faults: fail}}
+
+test block-pnp-corner {a dummy left out of the PNP subcell fails at its slot} -body {
+    layout_check [drawn block_pnp_corner] block vss vdd_f
+} -result {1 {block layout check: PNP array: dummy position row 0 col 0 at (0.200, 25.960) to (6.500, 32.260) um is empty
+block layout check: 24 PNP units in 1 arrays, 15 resistor segments in 3 rows, 16 MOS devices, 1 faults: fail}}
+
+test block-pnp-q1-swapped {Q1 swapped with the Q2 above it is still the unit alone on its emitter net} -body {
+    layout_check [drawn block_pnp_q1_swapped] block vss vdd_f
+} -result {1 {block layout check: PNP array: Q1 at (13.080, 19.520) to (19.380, 25.820) um is 6.440 um from the array's centre at (16.230, 16.230) um, over 0.050 um
+block layout check: PNP array: the centroid of Q2 at (16.230, 15.425) um is 0.805 um from the array's centre at (16.230, 16.230) um, over 0.050 um
+block layout check: 25 PNP units in 1 arrays, 15 resistor segments in 3 rows, 16 MOS devices, 2 faults: fail}}
+
+test block-pnp-q1-low {Q1 read ahead of every Q2 unit is still the unit alone on its emitter net} -body {
+    layout_check [drawn block_pnp_q1_low] block vss vdd_f
+} -result {1 {block layout check: PNP array: Q1 at (6.640, 6.640) to (12.940, 12.940) um is 9.108 um from the array's centre at (16.230, 16.230) um, over 0.050 um
+block layout check: PNP array: the centroid of Q2 at (17.035, 17.035) um is 1.138 um from the array's centre at (16.230, 16.230) um, over 0.050 um
+block layout check: 25 PNP units in 1 arrays, 15 resistor segments in 3 rows, 16 MOS devices, 2 faults: fail}}
+
+test block-core-swapped {R2a and R2b swapped in the core subcell fail on the centroids of the traced chain} -body {
+    layout_check [drawn block_core_swapped] block vss vdd_f
+} -result {1 {block layout check: resistor row: the centroids of R1, R2a and R2b lie 3.000 um apart, over 0.050 um: R1 at x = 56.000, R2a at x = 54.500, R2b at x = 57.500 um
+block layout check: 25 PNP units in 1 arrays, 15 resistor segments in 3 rows, 16 MOS devices, 1 faults: fail}}
+
+test block-pair-swapped {an A and a B unit swapped in the amplifier subcell fail on the gate centroids} -body {
+    layout_check [drawn block_pair_swapped] block vss vdd_f
+} -result {1 {block layout check: input pair: the gate centroids of the first and second sides lie 4.600 um apart, over 0.050 um: first at (107.700, 10.000) um, second at (112.300, 10.000) um
+block layout check: 25 PNP units in 1 arrays, 15 resistor segments in 3 rows, 16 MOS devices, 1 faults: fail}}
+
+test block-vb-unrouted {a core chain tapped by a device at vref alone cannot be split into its resistors} -body {
+    layout_check [drawn block_vb_unrouted] block vss vdd_f
+} -result {1 {block layout check: resistor row: the chain of segments from the Q1 emitter net to the Q2 emitter net meets a device at 1 nets along it, not 2
+block layout check: 25 PNP units in 1 arrays, 15 resistor segments in 3 rows, 16 MOS devices, 1 faults: fail}}
+
+test block-emitters-joined {Q1's emitter joined to Q2's leaves neither to be told apart nor the core to be traced} -body {
+    layout_check [drawn block_emitters_joined] block vss vdd_f
+} -result {1 {block layout check: resistor row: no single Q1 and Q2 emitter net to trace R1, R2a and R2b between
+block layout check: PNP array: the emitters of its core units are on 1 nets, not 2
+block layout check: 25 PNP units in 1 arrays, 15 resistor segments in 3 rows, 16 MOS devices, 2 faults: fail}}
+
+test block-core-links-joined {links of R2a, R2b and R1 shorted across their tracks fail on the shared net} -body {
+    layout_check [drawn block_core_links_joined] block vss vdd_f
+} -result {1 {block layout check: resistor row: 6 segment heads share one net along the chain from the Q1 emitter net to the Q2 emitter net, where a link joins 2, over (48.000, -3.500) to (64.000, 2.000) um
+block layout check: 25 PNP units in 1 arrays, 15 resistor segments in 3 rows, 16 MOS devices, 1 faults: fail}}
+
+test block-well-shorted {a well net joined to the ground net fails} -body {
+    layout_check [drawn block_well_shorted] block vss vdd_f
+} -result {1 {block layout check: vdd_f and vss are one net
+block layout check: 25 PNP units in 1 arrays, 15 resistor segments in 3 rows, 16 MOS devices, 1 faults: fail}}
+
 # inputs that leave nothing to judge
 test no-label {a cell without the vss label cannot pass} -body {
     layout_check [drawn no_label] block vss
@@ -495,6 +573,14 @@ test amp-no-pair-label {an amplifier without the inp label cannot be judged} -bo
 test amp-no-well-label {an amplifier whose well net has no label cannot be judged} -body {
     layout_check [drawn amp_whole] amp vss vcc
 } -result {2 {amp layout check: amp has no label vcc on metal}}
+
+test block-no-well-label {a block without the vdd_f label cannot be judged} -body {
+    layout_check [drawn block_no_well_label] block vss vdd_f
+} -result {2 {block layout check: block has no label vdd_f on metal}}
+
+test block-no-well {a block judged without its well net cannot pass} -body {
+    layout_check [drawn block_whole] block vss
+} -result {2 {block layout check: block has pfet devices and no well net was given}}
 
 test no-cell {a GDS without the cell fails} -body {
     layout_check [drawn whole] nosuchcell vss

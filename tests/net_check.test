@@ -29,6 +29,12 @@ exec $python [file join $cases draw_net_cases.py] $work \
     joined unjoined covered beside one_step_over own_cover twice island no_pin no_tap ntap_joined \
     ntap_unjoined no_ntap through_channel 2>@1
 
+# small blocks drawn at test time, with vdd_f an inner net under a plain label and the PNP array's
+# bases in n-wells of their own tied to vss
+exec $python [file join $cases draw_block_cases.py] $work \
+    block_whole block_flat block_no_well_label block_well_apart block_well_port block_pnp_frame_unjoined \
+    block_well_shorted 2>@1
+
 proc drawn {name} {
     global work
     return [file join $work $name.gds]
@@ -122,6 +128,45 @@ test no-ntap {an n-well without a tap fails with a well net} -body {
 } -result {1 {tiny net check: n-well at (3.000, 13.000) to (7.000, 17.000) um has no tap
 tiny net check: 2 p-taps, 0 n-taps, 2 pins, 1 faults: fail}}
 
+test block-whole {a block with vdd_f under a plain label and its PNP bases on vss passes} -body {
+    net_check [drawn block_whole] block vss vdd_f
+} -result {0 {block net check: 30 p-taps, 25 PNP bases, 2 n-taps, 3 pins, 0 faults: pass}}
+
+test block-flat {the same block drawn flat passes} -body {
+    net_check [drawn block_flat] block vss vdd_f
+} -result {0 {block net check: 30 p-taps, 25 PNP bases, 2 n-taps, 3 pins, 0 faults: pass}}
+
+test block-well-apart {a plain vdd_f label on an island apart from the n-taps fails at each n-tap} -body {
+    net_check [drawn block_well_apart] block vss vdd_f
+} -result {1 {block net check: n-tap at (52.300, 24.000) to (53.300, 26.000) um is not joined to vdd_f in metal
+block net check: n-tap at (100.500, 31.000) to (123.500, 31.600) um is not joined to vdd_f in metal
+block net check: 30 p-taps, 25 PNP bases, 2 n-taps, 3 pins, 2 faults: fail}}
+
+test block-well-port {once vdd_f is a port, its plain label fails for want of a pin shape} -body {
+    net_check [drawn block_well_port] block vss vdd_f
+} -result {1 {block net check: port vdd_f on met5 has no pin shape
+block net check: 30 p-taps, 25 PNP bases, 2 n-taps, 4 pins, 1 faults: fail}}
+
+test block-pnp-bases-unjoined {PNP bases off vss in metal fail against vss, not against the well net} -body {
+    net_check [drawn block_pnp_frame_unjoined] block vss vdd_f
+} -match glob -result {1 {block net check: p-tap at (0.200, 0.200) to (6.500, 6.500) um is not joined to vss in metal
+*
+block net check: PNP base at (0.945, 0.945) to (5.755, 5.755) um is not joined to vss in metal
+*
+block net check: 30 p-taps, 25 PNP bases, 2 n-taps, 3 pins, 50 faults: fail}}
+
+test block-well-shorted {a well net joined to the ground net fails, though every n-tap then reaches it} -body {
+    net_check [drawn block_well_shorted] block vss vdd_f
+} -result {1 {block net check: vdd_f and vss are one net, labelled vdd_f at (60.500, 48.000) um, vss at (-1.300, 16.430) um
+block net check: 30 p-taps, 25 PNP bases, 2 n-taps, 3 pins, 1 faults: fail}}
+
+test block-one-net {without its well net every tap and label is held to vss, and the filter capacitor joins no vdd_f tap to vss} -body {
+    net_check [drawn block_whole] block vss
+} -result {1 {block net check: tap at (52.300, 24.000) to (53.300, 26.000) um is not joined to vss in metal
+block net check: tap at (100.500, 31.000) to (123.500, 31.600) um is not joined to vss in metal
+block net check: port vdd_f on met5 has no pin shape
+block net check: 57 taps, 3 pins, 3 faults: fail}}
+
 # inputs that leave nothing to judge
 test no-tap {a cell without a tap cannot pass} -body {
     net_check [drawn no_tap] tiny vss
@@ -134,6 +179,10 @@ test no-label {a net without a label cannot pass} -body {
 test no-well-label {a well net without a label cannot pass} -body {
     net_check [drawn ntap_joined] tiny vss vcc
 } -result {2 {tiny net check: tiny has no label vcc on metal}}
+
+test block-no-well-label {a block with neither a port nor a label of its well net cannot pass} -body {
+    net_check [drawn block_no_well_label] block vss vdd_f
+} -result {2 {block net check: block has no label vdd_f on metal}}
 
 test no-cell {a GDS without the cell fails} -body {
     net_check [drawn joined] nosuchcell vss

@@ -29,6 +29,19 @@ test run-folder {the run folder holds the deck, its log and one thread} -body {
         [regexp {set ngbehavior=hsa} $init]
 } -result {1 1 1 1 1}
 
+test run-no-mode {a run without a compatibility mode writes none} -body {
+    set folder [file join $runs divider_plain]
+    set vout [dict get [antler::spice::run $folder [deck divider] {vout} "" ""] vout]
+    set channel [open [file join $folder .spiceinit] r]
+    set init [read $channel]
+    close $channel
+    list [expr {abs($vout - 0.45) < 1e-9}] [regexp {ngbehavior} $init]
+} -result {1 0}
+
+test run-unknown-mode {a compatibility mode other than hsa or none fails} -body {
+    antler::spice::run [file join $runs divider_mode] [deck divider] {vout} "" ps
+} -returnCodes error -match glob -result {*compatibility mode 'ps' is not hsa or none}
+
 test run-alarm-words {a title and echo lines with alarming words pass} -body {
     dict get [antler::spice::run [file join $runs alarm_words] [deck runner_alarm_words] {vout}] vout
 } -result 4.500000e-01

@@ -318,7 +318,8 @@ proc ::antler::ampbench::run_one {root netlists name} {
         set temps [::antler::char::sweep_points {*}$tc_sweep]
         set text [deck $root $design error_amp.sp $models $netlists $corner \
             "[dict get $corner process], temperature sweep" [sweep_control $tc_sweep] bias_feed]
-        set figures [::antler::spice::run $folder $text [sweep_names [llength $temps]]]
+        # without a compatibility mode, so that each point starts from the last (review row C13)
+        set figures [::antler::spice::run $folder $text [sweep_names [llength $temps]] "" ""]
     } elseif {[regexp {^sample_(\d+)$} $name -> sample] && $sample >= 1 && $sample <= $bench_samples} {
         # one core a run with its own fixed seed. forty copies in one deck took two minutes in
         # gmin stepping, where one core converges in a second
@@ -463,10 +464,40 @@ proc ::antler::ampbench::verdicts {design outcome} {
     return $rows
 }
 
+# the systematic offset vb - va over temperature of each drift run's process, as {process {celsius
+# offset ...}}, which the sizing reads from its committed copy
+proc ::antler::ampbench::offsets {outcome} {
+    set table {}
+    dict for {process drift} [dict get $outcome drift] {
+        set points {}
+        foreach row [dict get $drift rows] {
+            lappend points [format %g [lindex $row 0]] [format %.4e [lindex $row 2]]
+        }
+        dict set table $process $points
+    }
+    return $table
+}
+
+# a process's offsets as the core's equations take them, va - vb
+proc ::antler::ampbench::offset_table {table process} {
+    if {![dict exists $table $process]} {
+        error "amplifier offset: the table has no process $process"
+    }
+    set points {}
+    foreach {celsius offset} [dict get $table $process] {
+        if {![::antler::finite $celsius] || ![::antler::finite $offset]} {
+            error "amplifier offset: process $process holds '$celsius $offset'"
+        }
+        lappend points $celsius [expr {-$offset}]
+    }
+    return $points
+}
+
+# the rows that fail; a miss that the pending list names does not
 proc ::antler::ampbench::failed {rows} {
     set names {}
     foreach row $rows {
-        if {[lindex $row end] ne "pass"} {
+        if {[lindex $row end] ni {pass miss}} {
             lappend names [lindex $row 0]
         }
     }

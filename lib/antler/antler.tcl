@@ -48,5 +48,8 @@ source [file join $::antler::library resarray.tcl]
 source [file join $::antler::library amp.tcl]
 source [file join $::antler::library offset.tcl]
 source [file join $::antler::library ampbench.tcl]
+source [file join $::antler::library core.tcl]
+source [file join $::antler::library extracted.tcl]
+source [file join $::antler::library corebench.tcl]
 
 package provide antler 0.1

@@ -125,9 +125,10 @@ proc ::antler::bandgap::resistor {design res width segments celsius model {top "
 
 # core with an ideal amplifier
 
-# branch currents {I1 I2} with va - vb = offset: VEB1(I1) = VEB8(I2) + I2 R1 + offset, I1 = I2 - offset / R2b.
-# R2a and R2b are the resistors above Q1 and above R1.
-proc ::antler::bandgap::currents {pnp celsius r1 r2a r2b {offset 0.0}} {
+# branch currents {I1 I2} with va - vb = offset: VEB1(I1) + I1 series = VEB8(I2) + I2 R1 + offset,
+# I1 = I2 - offset / R2b. R2a and R2b are the resistors above Q1 and above R1, and series is the
+# wiring between the sensed va and Q1's emitter.
+proc ::antler::bandgap::currents {pnp celsius r1 r2a r2b {offset 0.0} {series 0.0}} {
     variable current_iterations
     set one [dict get $pnp fit 1]
     set eight [dict get $pnp fit 8]
@@ -138,10 +139,10 @@ proc ::antler::bandgap::currents {pnp celsius r1 r2a r2b {offset 0.0}} {
         if {$i1 <= 0} {
             error "core at $celsius C: the offset $offset V leaves no current in Q1"
         }
-        # Newton step on f(I2) = VEB1(I1) - VEB8(I2) - I2 R1 - offset, with VT/I for each VEB slope
-        set f [expr {[::antler::char::veb $one $celsius $i1] - [::antler::char::veb $eight $celsius $i2] \
-            - $i2 * $r1 - $offset}]
-        set slope [expr {$vt * [dict get $one n] / $i1 * $r2b / $r2a - $vt * [dict get $eight n] / $i2 - $r1}]
+        # Newton step on f(I2) = VEB1(I1) + I1 series - VEB8(I2) - I2 R1 - offset, with VT/I for each VEB slope
+        set f [expr {[::antler::char::veb $one $celsius $i1] + $i1 * $series \
+            - [::antler::char::veb $eight $celsius $i2] - $i2 * $r1 - $offset}]
+        set slope [expr {($vt * [dict get $one n] / $i1 + $series) * $r2b / $r2a - $vt * [dict get $eight n] / $i2 - $r1}]
         set next [expr {$i2 - $f / $slope}]
         if {$next <= 0} {
             set next [expr {$i2 / 2.0}]
@@ -172,19 +173,60 @@ proc ::antler::bandgap::offset_gain {ratio dveb vt} {
     return [expr {(1.0 + $ratio + $vt / $dveb) * (1.0 + $vt / ($ratio * $dveb))}]
 }
 
+# the amplifier's offset va - vb of a plan at a corner and temperature, from the plan's table
+# {corner {celsius offset ...}}, linear between its temperatures. a plan without a table has none
+proc ::antler::bandgap::plan_offset {plan corner celsius} {
+    if {![dict exists $plan offsets]} {
+        return 0.0
+    }
+    if {![dict exists $plan offsets $corner]} {
+        error "core: the plan's offset table has no corner $corner"
+    }
+    set points [dict get $plan offsets $corner]
+    if {[llength $points] < 4 || [llength $points] % 2} {
+        error "core: the offset table of $corner is not pairs of temperature and offset"
+    }
+    set last ""
+    foreach {at value} $points {
+        if {![::antler::finite $at] || ![::antler::finite $value]} {
+            error "core: the offset table of $corner holds '$at $value'"
+        }
+        if {$last ne ""} {
+            lassign $last before earlier
+            if {$at <= $before} {
+                error "core: the offset table of $corner does not rise in temperature at $at C"
+            }
+            if {$celsius >= $before && $celsius <= $at} {
+                return [expr {$earlier + ($value - $earlier) * ($celsius - $before) / double($at - $before)}]
+            }
+        }
+        set last [list $at $value]
+    }
+    error "core: $celsius C lies outside the offset table of $corner"
+}
+
 # the core of a plan at a corner, temperature and model, each resistor taken at its own node voltages:
-# {i1 i2 vref va vb ve2 r1 r2a r2b}
+# {i1 i2 vref va vb ve2 r1 r2a r2b}. the plan's wiring {one two} adds the emitter paths, one between
+# the sensed va and Q1 and two in series with R1 between the sensed vb and Q2, and its offset table
+# the amplifier's offset; an offset given here is added to the table's
 proc ::antler::bandgap::core {design data corner plan celsius model {offset 0.0}} {
     variable voltage_passes
     set pnp [dict get $data $corner pnp]
     set res [dict get $data $corner res]
     set width [dict get $plan width]
+    set one 0.0
+    set two 0.0
+    if {[dict exists $plan wiring]} {
+        set one [dict get $plan wiring one]
+        set two [dict get $plan wiring two]
+    }
+    set offset [expr {$offset + [plan_offset $plan $corner $celsius]}]
     set r1 [resistor $design $res $width [dict get $plan r1] $celsius $model]
     set r2a [resistor $design $res $width [dict get $plan r2] $celsius $model]
     set r2b $r2a
     for {set pass 0} {$pass <= $voltage_passes} {incr pass} {
-        lassign [currents $pnp $celsius $r1 $r2a $r2b $offset] i1 i2
-        set va [::antler::char::veb [dict get $pnp fit 1] $celsius $i1]
+        lassign [currents $pnp $celsius [expr {$r1 + $two}] $r2a $r2b $offset $one] i1 i2
+        set va [expr {[::antler::char::veb [dict get $pnp fit 1] $celsius $i1] + $i1 * $one}]
         set ve2 [::antler::char::veb [dict get $pnp fit 8] $celsius $i2]
         set vb [expr {$va - $offset}]
         set vref [expr {$va + $i1 * $r2a}]
@@ -230,22 +272,27 @@ proc ::antler::bandgap::parts_tc {rows ratio span} {
     return [box_tc $values $span]
 }
 
-# the larger box tc of every {corner model} rows at a ratio, and where it is
-proc ::antler::bandgap::minimax_tc {table ratio span} {
+# the larger box tc of every {corner model} rows at a ratio, and where it is. corrections, keyed
+# like the table, add the extracted block's measured difference from the equations
+proc ::antler::bandgap::minimax_tc {table ratio span {corrections {}}} {
     set pairs {}
     dict for {key rows} $table {
-        lappend pairs [list $key [parts_tc $rows $ratio $span]]
+        set tc [parts_tc $rows $ratio $span]
+        if {[dict exists $corrections $key]} {
+            set tc [expr {$tc + [dict get $corrections $key]}]
+        }
+        lappend pairs [list $key $tc]
     }
     return [worst $pairs]
 }
 
 # the ratio whose worst box tc over the table is least: a scan, then a golden-section search
-proc ::antler::bandgap::best_ratio {table span low high} {
+proc ::antler::bandgap::best_ratio {table span low high {corrections {}}} {
     set steps 60
     set best ""
     for {set i 0} {$i <= $steps} {incr i} {
         set ratio [expr {$low + ($high - $low) * $i / double($steps)}]
-        set tc [lindex [minimax_tc $table $ratio $span] 1]
+        set tc [lindex [minimax_tc $table $ratio $span $corrections] 1]
         if {$best eq "" || $tc < [lindex $best 1]} {
             set best [list $ratio $tc $i]
         }
@@ -260,25 +307,25 @@ proc ::antler::bandgap::best_ratio {table span low high} {
     set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
     set c [expr {$b - $golden * ($b - $a)}]
     set d [expr {$a + $golden * ($b - $a)}]
-    set fc [lindex [minimax_tc $table $c $span] 1]
-    set fd [lindex [minimax_tc $table $d $span] 1]
+    set fc [lindex [minimax_tc $table $c $span $corrections] 1]
+    set fd [lindex [minimax_tc $table $d $span $corrections] 1]
     for {set n 0} {$n < 60 && ($b - $a) > 1e-7} {incr n} {
         if {$fc < $fd} {
             set b $d
             set d $c
             set fd $fc
             set c [expr {$b - $golden * ($b - $a)}]
-            set fc [lindex [minimax_tc $table $c $span] 1]
+            set fc [lindex [minimax_tc $table $c $span $corrections] 1]
         } else {
             set a $c
             set c $d
             set fc $fd
             set d [expr {$a + $golden * ($b - $a)}]
-            set fd [lindex [minimax_tc $table $d $span] 1]
+            set fd [lindex [minimax_tc $table $d $span $corrections] 1]
         }
     }
     set ratio [expr {($a + $b) / 2.0}]
-    return [list $ratio [minimax_tc $table $ratio $span]]
+    return [list $ratio [minimax_tc $table $ratio $span $corrections]]
 }
 
 # sizing
@@ -372,16 +419,33 @@ proc ::antler::bandgap::size_r2 {design data width r1 ratio} {
 }
 
 # the whole sizing at one width: R1, then the ratio and R2 until the plan stands still
-proc ::antler::bandgap::size_width {design data corners width} {
+proc ::antler::bandgap::size_width {design data corners width {extras {}}} {
     variable plan_iterations
     dict with design {}
     set temps [::antler::char::sweep_points {*}$tc_sweep]
     set span [expr {[lindex $temps end] - [lindex $temps 0]}]
     set r1 [size_r1 $design $data $corners $width]
-    set plan [dict create width $width r1 $r1 r2 [list [expr {[lindex $r1 0] * 9}] [lindex $r1 1]]]
+    set plan [dict merge $extras [dict create width $width r1 $r1 r2 [list [expr {[lindex $r1 0] * 9}] [lindex $r1 1]]]]
     set names {}
     foreach corner $corners {
         lappend names [dict get $corner name]
+    }
+
+    # the extracted block's measured box tc less the equations', {corner {model0 model1}}
+    set corrections {}
+    if {[dict exists $plan tc_difference]} {
+        foreach name $names {
+            if {![dict exists $plan tc_difference $name] || [llength [dict get $plan tc_difference $name]] != 2} {
+                error "width $width: the block's tc differences have no pair for corner $name"
+            }
+            foreach model {0 1} {
+                set value [lindex [dict get $plan tc_difference $name] $model]
+                if {![::antler::finite $value]} {
+                    error "width $width: the block's tc difference at $name in model $model is '$value'"
+                }
+                dict set corrections [list $name $model] $value
+            }
+        }
     }
 
     for {set n 0} {$n < $plan_iterations} {incr n} {
@@ -391,7 +455,7 @@ proc ::antler::bandgap::size_width {design data corners width} {
                 dict set table [list $name $model] [parts $design $data $name $plan $model $temps]
             }
         }
-        set ratio [lindex [best_ratio $table $span 6.0 14.0] 0]
+        set ratio [lindex [best_ratio $table $span 6.0 14.0 $corrections] 0]
 
         # size_r2 counts segments at the characterisation's level, so its target is moved by
         # the core's own voltages
@@ -451,12 +515,13 @@ proc ::antler::bandgap::resistor_sigma {design data plan} {
     return [dict create total [expr {sqrt($total)}] shares $shares]
 }
 
-# every width from the narrowest, until the resistor share of the sigma budget is met
-proc ::antler::bandgap::size {design data corners} {
+# every width from the narrowest, until the resistor share of the sigma budget is met. extras are
+# the plan's wiring and offsets, which the ratio then takes in
+proc ::antler::bandgap::size {design data corners {extras {}}} {
     dict with design {}
     set tried {}
     foreach width [lsort -real $res_widths] {
-        set plan [size_width $design $data $corners $width]
+        set plan [size_width $design $data $corners $width $extras]
         set sigma [resistor_sigma $design $data $plan]
         lappend tried [list $width [dict get $sigma total]]
         if {[dict get $sigma total] <= $budget_sigma_resistor} {

@@ -220,6 +220,31 @@ proc ::antler::sizing::model_name {model} {
     return [expr {$model == 0 ? "as ngspice evaluates the kit" : "with the card's body coefficient"}]
 }
 
+# what the ratio takes in besides the kit: the committed wiring of the emitter paths, read from the
+# extracted block, the amplifier's committed offset over temperature at each corner's process, and
+# the extracted block's committed box tc less the equations' at each corner and model
+proc ::antler::sizing::extras {root corners {block 1}} {
+    set wiring [::antler::design::load [file join $root design bandgap.wiring.tcl] {wiring_one wiring_two}]
+    set offset [::antler::design::load [file join $root design bandgap.offset.tcl] {amp_offset}]
+
+    foreach key {wiring_one wiring_two} {
+        set value [dict get $wiring $key]
+        if {![::antler::finite $value] || $value < 0} {
+            error "design/bandgap.wiring.tcl: $key is '$value', not a resistance"
+        }
+    }
+    set extras [dict create wiring [dict create one [dict get $wiring wiring_one] two [dict get $wiring wiring_two]]]
+    if {$block} {
+        set differences [::antler::design::load [file join $root design bandgap.block.tcl] {block_tc_difference}]
+        dict set extras tc_difference [dict get $differences block_tc_difference]
+    }
+    foreach corner $corners {
+        dict set extras offsets [dict get $corner name] \
+            [::antler::ampbench::offset_table [dict get $offset amp_offset] [dict get $corner process]]
+    }
+    return $extras
+}
+
 # the size step: sizes, report, and the predicted box tc held to the limit in both models
 proc ::antler::sizing::run {root} {
     set design [::antler::design::load [file join $root design bandgap.tcl]]
@@ -232,7 +257,7 @@ proc ::antler::sizing::run {root} {
         error "the limits file has no tt corner"
     }
     set data [::antler::char::load [file join $root build char] $names]
-    set plan [::antler::bandgap::size $design $data $corners]
+    set plan [::antler::bandgap::size $design $data $corners [extras $root $corners]]
     set rows [predictions $design $data $corners $plan]
     set measured [measure $root $design $corners $plan]
 

@@ -158,8 +158,9 @@ proc ::antler::spice::errors {text} {
 }
 
 # one deck in its own folder, one thread, fixed seed. a Monte Carlo of one circuit a run gives
-# each sample its own fixed seed
-proc ::antler::spice::run {folder deck names {sample ""}} {
+# each sample its own fixed seed. behaviour is ngspice's compatibility mode, hsa as signoff sets
+# it or empty for none, which a dc sweep needs to solve each point from the last
+proc ::antler::spice::run {folder deck names {sample ""} {behaviour hsa}} {
     set seed $::antler::spice::seed
     if {$sample ne ""} {
         if {![string is integer -strict $sample] || $sample < 1} {
@@ -190,8 +191,13 @@ proc ::antler::spice::run {folder deck names {sample ""}} {
     puts -nonewline $channel $deck
     close $channel
     # the kit's own spinit settings, as signoff uses them
+    if {$behaviour ni {hsa ""}} {
+        error "ngspice run $folder: compatibility mode '$behaviour' is not hsa or none"
+    }
     set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa"
+    if {$behaviour ne ""} {
+        puts $channel "set ngbehavior=$behaviour"
+    }
     puts $channel "set ng_nomodcheck"
     puts $channel "set num_threads=1"
     puts $channel "set rndseed=$seed"

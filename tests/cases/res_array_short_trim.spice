@@ -17,14 +17,14 @@ xr_b13 b_12_13 b_13_14 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_a3 a_2_3 a_3_4 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_b6 b_6_7 b_5_6 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_a4 a_4_5 a_3_4 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
-xr_b19 b_18_19 vb vss sky130_fd_pr__res_xhigh_po_2p85 l=13.0800
+xr_b19 b_18_19 vb vss sky130_fd_pr__res_xhigh_po_2p85 l=12.7500
 xr_a14 a_14_15 a_13_14 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_b5 b_4_5 b_5_6 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_r1 r_1_2 vb vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_r2 r_1_2 ve2 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_a5 a_4_5 a_5_6 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_b14 b_14_15 b_13_14 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
-xr_a19 a_18_19 va vss sky130_fd_pr__res_xhigh_po_2p85 l=12.7800
+xr_a19 a_18_19 va vss sky130_fd_pr__res_xhigh_po_2p85 l=12.4500
 xr_b4 b_4_5 b_3_4 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_a6 a_6_7 a_5_6 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500
 xr_b3 b_2_3 b_3_4 vss sky130_fd_pr__res_xhigh_po_2p85 l=14.9500

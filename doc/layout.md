@@ -111,6 +111,75 @@ A p-tap guard ring 0.6 um wide surrounds the cell 1 um outside the pair, the col
 
 With the committed sizes of 2026-12-25 (a 33 um pair unit of 8 um length, three tail units and 7.2 by 16 um loads) the cell is 150.80 um by 50.82 um across the ring, as `make build/gds/error_amp.gds` printed that day, and signoff gives its area as 7,714.1 um2. That is far over the 1,500 um2 that the architecture's area budget planned for the amplifier. The pair's eight units alone hold 2,112 um2 of gate.
 
+## Bandgap block
+
+The cell `bandgap` is the whole core. It holds the PNP array, the resistor array and the error amplifier as instances of their own cells, and draws the supply filter, the pass device, the compensation network and the start-up around them. It is drawn by `layout/bandgap.tcl` in batch Magic, with the helpers in `lib/antler/blocklayout.tcl`, from the design in `design/core.tcl` and `design/error_amp.tcl` and from the committed sizes. The three cells are read from their built GDS and written back unchanged. The build fails when the design's blocks, ports or start-up devices differ from those that the floorplan joins.
+
+### Floorplan
+
+The block stacks three bands. The resistor array lies on top with the row of filter capacitors over it, the amplifier lies at the bottom with its input pair lowest, and the middle band holds the rest.
+
+| Band | Left to right |
+|---|---|
+| top | the resistor array under the four capacitors of Cf |
+| middle | the Rf row, the vdd_f drop, the pass column, su_n and su_pull, the PNP array, Cc over the Rc row |
+| bottom | the amplifier |
+
+The PNP array sits 1 um under the resistor array, placed so that its e1 and e2 columns lie under the va and ve2 pins and the metal3 straps between them are mirror images, apart from the trim on ve2. The amplifier is centred on the midpoint of the vb and va pins, which is also the mirror axis of its inputs. Metal1 bridges join the PNP array's guard ring to the rings of the resistor array and of the amplifier, two bridges 4 um wide to each, and the rings of the Rf and Rc rows reach the resistor array's ring by bridges of their own. Every ring of the block is therefore one vss net in metal1.
+
+![The bandgap block](bandgap.png)
+
+`doc/bandgap.png` draws the built block on diffusion, poly, metal1 to metal4 and capm, and names each group of instances by its Magic instance name, in capitals. The resistor rows of Rf and Rc carry no instance names and stand unlabelled. The picture is written by `$PYTHON_EXE layout/picture.py build/gds/bandgap.gds bandgap doc/bandgap.png`, which fails with a message on a missing GDS, a missing cell or an output it cannot write.
+
+### Emitter paths
+
+The amplifier senses va and vb at its input gates, so the wiring that counts in each branch runs from there to the PNP emitters. The va-Q1 path runs from the inn gates up the va lane near the block's right edge, along a metal3 run over the resistor array's bottom channel to the va strap, and down the e1 column to Q1. The vb-R1-Q2 path has two parts. vb runs from the inp gates up the vb lane near the block's left edge and along its own metal3 run to R1's top, and ve2 runs from R1's foot down the ve2 strap and the e2 columns to the eight Q2 units. `antler::extracted::wiring` reads each part from the rc extraction, and the architecture holds the two paths within 5 ohm (`wiring_match_max` in `design/core.tcl`).
+
+Most of the va-Q1 path lies inside the Q1 unit, whose own emitter contacts and local interconnect come to about 24 ohm, while the eight Q2 units share theirs in parallel. A metal2 trim in series on the ve2 route makes up the difference. The ve2 strap is cut into an upper piece on the resistor array's ve2 track and a lower piece on the e2 column, and a metal2 meander of four lines joins them. The lines are 0.3 um wide and 5.34 um long at a pitch of 0.57 um, and lie in the strip between the resistor array's lowest metal2 and the top of the PNP array's metal2, left of the strap. The first and the last line land on their pieces through a row of four via2 cuts each. The trim stands over the resistor array's ring, just above the left part of the PNP array, more than 6 um from the vb run and more than 11 um from g, su and the input lanes. Its 9.61 ohm of drawn metal2, at the 0.125 ohm a square that Magic extracts for metal2, and its two via2 rows add 10.49 ohm to ve2.
+
+| Wiring | Without the trim (ohm) | With the trim (ohm) |
+|---|---|---|
+| va, the sensed va to Q1's emitter | 24.72 | 24.72 |
+| vb, the sensed vb to R1's top | 8.18 | 8.18 |
+| ve2, R1's foot to the Q2 emitters | 6.06 | 16.55 |
+| va-Q1 path | 24.72 | 24.72 |
+| vb-R1-Q2 path | 14.24 | 24.73 |
+| vb-R1-Q2 path less va-Q1 path | -10.48 | 0.01 |
+
+The figures come from `bin/antler wiring build/extracted/bandgap.spice`, run on 2026-12-25 on the extraction of `make build/extracted/bandgap.spice`, once on the block as it stood before the trim and once with it. The match holds at the extraction's nominal sheet and contact values. The trim is metal2, while most of Q1's own share is contacts and local interconnect, so the two do not track each other over process and temperature.
+
+### Supply filter
+
+Cf is four cap_mim_m3_1 capacitors of 35.3 um by 35.3 um in one row, centred on the block over the resistor array. The row stands 1.34 um (capm.11) clear of the metal3 runs of va and vb. The bottom plates abut into one metal3 plate, tied to the top side of the resistor array's ring by a stack beside each of the first three capacitors, and a metal4 bus above the row joins the top plates. A metal4 drop 2 um wide at the left of the middle band takes vdd_f from the first top plate down to the amplifier's n-tap.
+
+Rf is two res_xhigh_po segments of the core's unit, 2.85 um by 14.95 um, in parallel, with a dummy at each end, in a row of its own inside a p-tap ring at the left of the middle band. The top heads join on metal1 and metal2 into vdd_f, which runs on metal2 to the pass column's n-tap and to the metal4 drop. The bottom heads join into the vdd pin.
+
+### Compensation
+
+Cc is one cap_mim_m3_1 capacitor of 35.3 um by 35.3 um, placed right of the PNP array and so as far from the va lane as the band allows. Its top plate is on g and its bottom plate on comp. Rc is one res_xhigh_po_0p69 segment 28 um long with a dummy at each end, in a row inside its own ring under the right edge of Cc. Its top head reaches vref on metal2 through the right vref spine inside the resistor array's ring, and its bottom head reaches Cc's bottom plate through a stack beside the capm.
+
+g leaves the amplifier's out column on metal4 and rises to Cc's top plate. It runs on metal4 along the gap under the PNP array, clear of the emitter columns, to the pass gates and to the drain of su_pull.
+
+### Pass column and start-up
+
+The pass column holds su_p at the top and below it the eight pass units and the copy, each a pfet_01v8_lvt 2 um wide and 4 um long. The units stand one above the other at the pitch where neighbours share their gate contact rows, so that all their gates are one poly. The column lies in one n-well with an n-tap along its left side, which takes every source in metal1 and reaches vdd_f. The pass drains join on metal2 and rise on metal3 to the vref run, the copy's drain runs on metal4 to the amplifier's bias input, and the gates join on metal2 and drop to g on metal4.
+
+The start-up nfets su_n and su_pull stand right of su_p and level with it, over a p-tap strip that a metal1 line ties to the PNP array's ring. The gates of su_p and su_n rise on metal3 to the vref run, a metal2 line joins the drains of su_p and su_n to the gate of su_pull as su, and the drain of su_pull reaches g on metal4.
+
+The vref run is metal3 along the top of the middle band. It reaches the resistor array's vref track through the left vref spine inside the array's ring.
+
+### Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd | metal2 | the bar over Rf's bottom heads |
+| vss | metal1 | the right bridge between the PNP array's ring and the resistor array's ring |
+| vref | metal2 | the left vref spine, where the vref run meets it |
+
+vdd_f is labelled on metal2 over Rf's top heads, which names the net in the extraction without making it a port.
+
+The block is 151.06 um by 132.21 um, 19,971.6 um2, as `make build/gds/bandgap.gds` printed it on 2026-12-25 with the trim, and signoff gives its area as 19,970 um2. The trim added no area, and the block stays within the 20,000 um2 of the stretch figure `area`.
+
 ## Checks
 
 ### PNP array
@@ -170,6 +239,19 @@ LVS merges resistors in series and does not compare resistor bodies, so it canno
 | layout check | `make layout-check` | pass, 25 MOS devices, the two sides of the pair on one gate centroid and those of the load on another, a dummy at both ends of each of the three rows, the ring closed |
 
 The figures in this table come from those commands run on 2026-12-25 with the committed sizes. The net check and the layout check results come from `make layout`, `make net-check` and `make layout-check` run that day in a copy of the project with a pair unit of 33 um, and both checks also passed on the amplifier built there with a unit of 41.5 um and of 52 um.
+
+### Bandgap block
+
+| Check | How | Result |
+|---|---|---|
+| floorplan | the layout script at every build, against the design's blocks, ports and start-up devices | every block and device placed, the ve2 trim between the arrays' metal2 and clear of the left vref spine, the emitter straps equally wide |
+| build DRC count | Magic's full rules at every build | 0 errors |
+| net check | `$PYTHON_EXE layout/net_check.py build/gds/bandgap.gds bandgap vss vdd_f` | pass, 7 p-taps, 25 PNP bases, 2 n-taps and 3 pins |
+| layout check | `$PYTHON_EXE layout/layout_check.py build/gds/bandgap.gds bandgap vss vdd_f` | pass, 25 PNP units in 1 array, 49 resistor segments in 3 rows, 37 MOS devices |
+| DRC, LVS | `signoff run signoff/bandgap.toml --only drc,lvs` | pass, 116 devices and 3 ports |
+| emitter paths | `bin/antler wiring build/extracted/bandgap.spice` | within 5 ohm, as the table under Emitter paths gives |
+
+The results in this table come from those commands run on 2026-12-25 on the block built with the trim.
 
 ### Layout check
 
