@@ -19,7 +19,7 @@ set comp_resistor_dummies 2
 
 # start-up, an inverter on vref driving a pull-down on the pass gate, as name model units width
 # length {drain gate source body}. the inverter's pfet is lvt so that it still turns on at ss_cold,
-# where vdd_f less the zero state's vref is under 0.9 V, and long so that it draws at most 0.25 uA
+# where vdd_f less the zero state's vref is under 0.9 V, and long so that it draws about 0.25 uA
 # at ff_hot once vref is up. nfet_01v8 at l = 20 stopped ngspice's zero-supply operating point
 # at ss with an overflow, so the inverter's nfet is 12 long
 set startup_devices {

@@ -526,7 +526,7 @@ Stage 5 findings
      - fixed
    * - C19
      - The equations read the block's box tc with the card's body coefficient up to 2.27 ppm/C low.
-     - On the extracted block, with the emitter paths' wiring and the amplifier's offset in the equations, model 1 lies 1.34 to 2.27 ppm/C over the tool at every corner and model 0 0.73 to 0.94 ppm/C under it. The block's VEB1 shift from the coefficient is within 3% of VT ln of R1's change, the wiring is matched and taken in, and the amplifier's offset moves the figures by less than 0.3 ppm/C, so none of them explains it. The cause is not known.
+     - On the extracted block, with the emitter paths' wiring and the amplifier's offset in the equations, model 1 lies 1.3 to 2.27 ppm/C over the tool at every corner and model 0 0.73 to 0.94 ppm/C under it. The block's VEB1 shift from the coefficient is within 3% of VT ln of R1's change, the wiring is matched and taken in, and the amplifier's offset moves the figures by less than 0.3 ppm/C, so none of them explains it. The cause is not known.
      - medium
      - The sizing takes the block's measured differences, ``design/bandgap.block.tcl``, into the ratio, which moved the ratio from 9.4363 to 9.4253 and R2's trim segment from 13.08 to 12.75 um. ``make block`` writes the differences again at each run, and a second solve with them gave the same sizes.
      - The tool-against-block rows of ``make block``. The model 1 row misses its 1 ppm/C, at 2.27 ppm/C at ff_cold, and is listed as ``miss:tc-body-prediction``.

@@ -641,15 +641,8 @@ proc build {} {
     set in_right [expr {max([dict get $columns tail_right] + $column_width / 2.0, $well_right) + $guard_gap}]
     set in_bottom [expr {$quad_low - $guard_gap}]
     set in_top [expr {$ntap_high + $well_margin + $guard_gap}]
-    set out_left [expr {$in_left - $guard_width}]
-    set out_right [expr {$in_right + $guard_width}]
-    set out_bottom [expr {$in_bottom - $guard_width}]
-    set out_top [expr {$in_top + $guard_width}]
-    antler::magic::guard_ring [lmap side [list \
-        [list $out_left $out_bottom $out_right $in_bottom] \
-        [list $out_left $in_top $out_right $out_top] \
-        [list $out_left $out_bottom $in_left $out_top] \
-        [list $in_right $out_bottom $out_right $out_top]] {lmap value $side {um $value}}]
+    lassign [antler::magic::ring_around $in_left $in_bottom $in_right $in_top $guard_width ::um] \
+        out_left out_bottom out_right out_top
     foreach x [list [expr {($out_left + $in_left) / 2.0}] [expr {($out_right + $in_right) / 2.0}]] {
         square via1 $x [dict get $c0 vss] 0.26
     }

@@ -340,15 +340,7 @@ proc ::antler::ampbench::run_one {root netlists name} {
 
 # the figures of one run as written, checked to be of that run
 proc ::antler::ampbench::load {root name} {
-    set path [file join $root build amp $name.tcl]
-    if {![file exists $path]} {
-        error "amplifier bench: run $name has no figures at $path; run 'make amp'"
-    }
-    set values [::antler::design::load $path {name figures}]
-    if {[dict get $values name] ne $name} {
-        error "amplifier bench: $path holds run [dict get $values name], not $name"
-    }
-    return [dict get $values figures]
+    return [::antler::design::figures [file join $root build amp $name.tcl] $name "amplifier bench" amp]
 }
 
 # every run's figures gathered into an outcome and judged

@@ -180,15 +180,8 @@ proc ::antler::block::draw_row {edit cell xs y bbox top_pad bottom_pad side_coun
     set in_right [expr {[lindex $xs end] + $cx1 + $ring_gap}]
     set in_bottom [expr {$y + $cy0 - $ring_gap}]
     set in_top [expr {$y + $cy1 + $ring_gap}]
-    set out_left [expr {$in_left - $ring_width}]
-    set out_right [expr {$in_right + $ring_width}]
-    set out_bottom [expr {$in_bottom - $ring_width}]
-    set out_top [expr {$in_top + $ring_width}]
-    antler::magic::guard_ring [lmap side [list \
-        [list $out_left $out_bottom $out_right $in_bottom] \
-        [list $out_left $in_top $out_right $out_top] \
-        [list $out_left $out_bottom $in_left $out_top] \
-        [list $in_right $out_bottom $out_right $out_top]] {lmap value $side {um $value}}]
+    lassign [antler::magic::ring_around $in_left $in_bottom $in_right $in_top $ring_width ::antler::block::um] \
+        out_left out_bottom out_right out_top
 
     # dummy heads tied to the ring across the outer dummies' pads
     set inner_left [lindex $xs [expr {$side_count - 1}]]

@@ -44,3 +44,15 @@ proc ::antler::design::write {path first values} {
     close $channel
     file rename -force $path.part $path
 }
+
+# the figures a bench's run wrote with write, checked to be of that run
+proc ::antler::design::figures {path name bench target} {
+    if {![file exists $path]} {
+        error "$bench: run $name has no figures at $path; run 'make $target'"
+    }
+    set values [load $path {name figures}]
+    if {[dict get $values name] ne $name} {
+        error "$bench: $path holds run [dict get $values name], not $name"
+    }
+    return [dict get $values figures]
+}

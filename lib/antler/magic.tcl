@@ -50,6 +50,20 @@ proc ::antler::magic::guard_ring {sides} {
     }
 }
 
+# a guard ring of one width around an inner box, each coordinate passed through round, a command
+# prefix or empty; returns the ring's outer box
+proc ::antler::magic::ring_around {left bottom right top width {round {}}} {
+    set outer [list [expr {$left - $width}] [expr {$bottom - $width}] [expr {$right + $width}] [expr {$top + $width}]]
+    lassign $outer out_left out_bottom out_right out_top
+    set sides [list [list $out_left $out_bottom $out_right $bottom] [list $out_left $top $out_right $out_top] \
+        [list $out_left $out_bottom $left $out_top] [list $right $out_bottom $out_right $out_top]]
+    if {[llength $round] > 0} {
+        set sides [lmap side $sides {lmap value $side {{*}$round $value}}]
+    }
+    guard_ring $sides
+    return $outer
+}
+
 # the loaded cell as build/gds/NAME.gds and build/mag/NAME.mag, and its errors in the full rules.
 # The cell is written before the check, since after a check in the full rules Magic writes
 # generated device cells without some of their layers (urpm of res_xhigh_po, review row C4)

@@ -5,7 +5,7 @@
 | Command | Reads | Writes |
 |---|---|---|
 | `make characterise` | `char/pnp.sp`, `char/res.sp`, `char/mos.sp`, `char/mos_pairs.sp`, `design/bandgap.tcl`, the corners of `signoff/bandgap.limits.toml`, the kit | `build/char/CORNER/pnp.tcl`, `build/char/CORNER/res.tcl`, `build/char/CORNER/mos.tcl`, `build/char/tt/mismatch.tcl` |
-| `make size` | `design/bandgap.tcl`, `design/error_amp.tcl`, `build/char/` | `build/design/bandgap.sizes.tcl`, `build/report/sizing.md` |
+| `make size` | `design/bandgap.tcl`, `design/error_amp.tcl`, `design/core.tcl`, `design/bandgap.wiring.tcl`, `design/bandgap.offset.tcl`, `design/bandgap.block.tcl`, `build/char/` | `build/design/bandgap.sizes.tcl`, `build/report/sizing.md` |
 | `make predictions` | `design/bandgap.sizes.tcl`, `build/char/`, `char/core_ideal.sp`, `char/core_mismatch.sp` | `build/report/predictions.md` |
 
 `make` runs the first two. `make characterise` runs one corner a job with as many jobs as cores. Its time is given with the MOS characterisation below. `make size` took 30 s on this machine on 2026-12-25, with 14 ngspice runs of the core among it. Every deck runs through the one ngspice runner, in its own folder under `build/run/`, with one thread and seed 1.
@@ -88,7 +88,7 @@ The equations agree with ngspice runs of the core within 0.16 ppm/C of box TC at
 The size step solves in this order.
 
 1. R1. Its segments are as long as needed that neither model carries more than half the core's 10 uA at ff_hot, where the current is highest. R1 has the fewest equal segments of at most 20 um, each on a 0.01 um grid.
-2. The ratio. The target R2/R1, at tt and 27 C, is the one whose worst box TC over the seven corners and both models is least. A scan from 6 to 14 and a golden-section search find it.
+2. The ratio. The target R2/R1, at tt and 27 C, is the one whose worst box TC over the seven corners and both models is least, with the measured block taken in as "Besides the kit" below describes. A scan from 6 to 14 and a golden-section search find it.
 3. R2. Each R2 has whole segments of R1's length and at most one trim segment of another length, at least 2 um, so that the drawn ratio with all heads, taken in the core at tt and 27 C with every foot at its own voltage, lies within 0.1% of the target. Steps 2 and 3 repeat until the segments stand still, since a trim segment changes the temperature shape of R2.
 4. The width. Steps 1 to 3 run at each width from the narrowest. The first width whose resistor share of the vref sigma is within 3.4 mV is taken.
 5. The amplifier's input pair. The unit width, on a 0.5 um grid, is the narrowest whose pair and load together stay within 85% of the amplifier's share of the vref sigma budget, divided by the gain from offset to vref. `doc/error_amp.md` gives the budget.
@@ -97,29 +97,46 @@ The resistor share comes from the card's mismatch, 0.0464 / sqrt(w l) for a segm
 
 The pair's share comes from the fitted Pelgrom coefficients of nfet_01v8_lvt with their correlation, as above, at the pair's own gm/ID. The load mirror enters referred to the input, its threshold mismatch through the ratio of the load's gm/ID to the pair's and its current factor's through the pair's ID/gm. Both gm/ID figures are read from the tt rows at each side's current per square, with the amplifier's currents taken from the branch current at tt and 27 C. The step fails when the load alone takes the share, or no unit up to 80 um meets it. `build/report/sizing.md` prints every share of the budget, the root sum of squares against the 10 mV of the vref_sigma row, and the largest share.
 
+### Besides the kit
+
+The ratio also takes in three generated files that later steps measure on the drawn block. Each is committed, and signoff's `[[rebuilt]]` entries hold it equal to the copy that its step builds under `build/design/`. `antler::sizing::extras` reads them, and `antler::bandgap::size_width` puts them into the plan and the ratio search.
+
+| File | Holds | Written by |
+|---|---|---|
+| `design/bandgap.wiring.tcl` | `wiring_one` and `wiring_two`, the va-Q1 and vb-R1-Q2 paths in ohm | `make wiring`, which runs `bin/antler wiring build/extracted/bandgap.spice` |
+| `design/bandgap.offset.tcl` | `amp_offset`, the amplifier's systematic offset vb - va from -40 to 125 C at each process | `make amp`, which ends in `bin/antler amp` |
+| `design/bandgap.block.tcl` | `block_tc_difference`, the extracted block's box TC less the equations' at each corner, in both models | `make block`, which ends in `bin/antler block` |
+
+The wiring and the offset enter the equations themselves. The va-Q1 path is a resistance between va and Q1's emitter, the vb-R1-Q2 path adds to R1, and the offset is taken as va - vb at each corner's process, linear between the table's temperatures. ss and ff carry the offset measured with the passives and supply of their cold corners. Both move every figure of the equations, vref, current and box TC alike.
+
+The block's differences enter the ratio search only. At each ratio the search adds each corner and model's difference to the equations' box TC and takes the ratio whose worst sum is least. The differences are held fixed whatever the ratio, as they were measured on the block drawn with the committed sizes. Taking them in moved the ratio by about 0.1%. The step fails on a wiring that is not a resistance, on an offset table that does not rise in temperature or lacks a corner's process, and on a corner without a pair of differences.
+
+The three files and the sizes depend on each other, since the block is drawn with the committed sizes. With the files committed on 2026-12-25, `bin/antler size` gives back the committed sizes, and `bin/antler block` on the block drawn with them writes back the committed differences.
+
 ### Results
 
-The figures below are from `make size` on the characterisation of `make characterise`, as committed in `design/bandgap.sizes.tcl`, in `.ci/run` on a clean clone on 2026-12-25. `build/report/sizing.md` holds the full tables, with the fits of every corner. The size step also runs `char/core_ideal.sp` on the solved sizes at every corner in both models, with the body coefficient added under each segment in model 1, and fails when the equations or ngspice give over 40 ppm/C.
+The figures below are from `bin/antler size` on 2026-12-25, on the characterisation of `make characterise` and the three committed files above, and are the sizes committed in `design/bandgap.sizes.tcl`. `build/report/sizing.md` holds the full tables, with the fits of every corner. The size step also runs `char/core_ideal.sp` on the solved sizes at every corner in both models, with the body coefficient added under each segment in model 1, and fails when the equations or ngspice give over 40 ppm/C.
 
 | Quantity | Value |
 |---|---|
 | res_xhigh_po width | 2.85 um |
 | R1 | 2 segments of 14.95 um, 21,490 ohm at tt and 27 C |
-| R2a and R2b, each | 18 segments of 14.95 um and one of 13.08 um, 202,784 ohm |
-| R2/R1 target and drawn | 9.4362 and 9.4363 |
+| R2a and R2b, each | 18 segments of 14.95 um and one of 12.75 um, 202,548 ohm |
+| R2/R1 target and drawn | 9.4252 and 9.4253 |
 | branch current at tt and 27 C | 2.535 uA |
-| both branches at ff_hot, model 1 | 9.992 uA |
-| resistor share of vref sigma | 3.04 mV (1.41 um gives 6.22 mV) |
-| gain from offset to vref | 11.460 |
+| both branches at ff_hot, the larger model | 9.992 uA |
+| resistor share of vref sigma | 3.041 mV (1.41 um gives 6.216 mV) |
+| gain from offset to vref | 11.449 |
+| input pair unit width | 33.00 um |
 
 | Corner | vref at 27 C, model 0 (V) | box TC, model 0 (ppm/C) | box TC, model 1 (ppm/C) | ngspice, model 0 (ppm/C) | ngspice, model 1 (ppm/C) |
 |---|---|---|---|---|---|
-| tt | 1.2179 | 35.84 | 35.33 | 35.89 | 35.37 |
-| ss_cold, ss_hot | 1.2185 | 37.60 | 36.75 | 37.62 | 36.72 |
-| ff_cold, ff_hot | 1.2174 | 33.82 | 34.39 | 33.85 | 34.55 |
-| sf | 1.2156 | 34.38 | 37.63 | 34.44 | 37.68 |
-| fs | 1.2188 | 36.52 | 34.24 | 36.56 | 34.29 |
+| tt | 1.2174 | 37.06 | 33.81 | 37.08 | 33.74 |
+| ss_cold, ss_hot | 1.2180 | 38.87 | 35.18 | 38.85 | 35.09 |
+| ff_cold, ff_hot | 1.2169 | 34.91 | 33.00 | 35.03 | 32.91 |
+| sf | 1.2151 | 35.57 | 36.10 | 35.62 | 36.04 |
+| fs | 1.2183 | 38.06 | 32.44 | 37.79 | 32.65 |
 
-The worst box TC is 37.63 ppm/C in the equations and 37.68 ppm/C in ngspice, both at sf with the body coefficient. ss in model 0 follows at 37.62 ppm/C in ngspice, so the ratio sits where the two worst corners meet. The ratio meets 40 ppm/C in both models at every corner with an ideal amplifier. The ratio of least box TC at tt alone is 9.6235 in model 0 and 9.2020 in model 1, and the chosen ratio lies between them, as the plan expects.
+The equations' columns take in the wiring and the offset table. The ngspice columns are the core with an ideal amplifier and no wiring, so the two are not the same circuit, and they differ by up to 0.27 ppm/C, at fs in model 0. Neither column holds the block's differences. The worst box TC is 38.87 ppm/C in the equations and 38.85 ppm/C in ngspice, both at ss_cold in model 0. With the differences added, the worst corners are ss in model 0 and sf in model 1, and the ratio sits where the two meet. The extracted block gives 38.14 ppm/C at both, as `doc/bandgap.md` shows. The ratio of least box TC at tt alone is 9.6237 in model 0 and 9.2011 in model 1, and the chosen ratio lies between them, as the plan expects.
 
-The earlier equations put the ratio at 9.4310, with 37.53 ppm/C at sf as their worst, where ngspice gave 38.40 ppm/C at ss. The re-solved ratio of 9.4362 moves the trim segment from 12.89 to 13.08 um. R1's segments went from 14.96 to 14.95 um, since model 1 now leaves the length offset out of the body and so carries a little more current at ff_hot.
+Before the sizing took in the block, the ratio was 9.4362, drawn as 9.4363 with a trim segment of 13.08 um. The block's differences, 0.73 to 0.94 ppm/C under the equations in model 0 and up to 2.27 ppm/C over them in model 1, moved it to 9.4253 and the trim segment to 12.75 um (review row C19). The first sizing, before the repair of review row RV5, put the ratio at 9.4310 with a trim segment of 12.89 um and R1's segments at 14.96 um.
