@@ -494,7 +494,7 @@ Stage 5 findings
      - gmin or source stepping then reached the working point, but in 1 to 3 of 280 schematic mismatch samples it drove a res_xhigh_po body past ngspice's range on the way, and the error line voided the run.
      - medium
      - The tc and vref benches and the block bench reach the working point at the end of a sweep of the supply from zero, in steps of 20 mV, each solved from the last. The start-up leaves the block no zero state on the way.
-     - The vref_sigma row's 280 samples on the extracted block, none voided.
+     - The vref_sigma row's 280 samples on the extracted block, none voided. In 5 of the 40 samples at ss_cold the sweep's first point, every node at 0 V, needed ngspice's transient operating point, which signoff notes. Each later step is solved from the last, so the figure read at the supply is a converged operating point.
      - fixed
    * - C15
      - Temperatures set by ``option temp`` between sweeps left the extracted block's PNPs out of step.

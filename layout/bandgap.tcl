@@ -71,23 +71,13 @@ proc row_centre {device key} {
     return [expr {($y0 + $y1) / 2.0}]
 }
 
-# n-tap on diffusion, local interconnect and metal1, contacted along its length
-proc ntap {x0 y0 x1 y1} {
+# a tap on diffusion, local interconnect and metal1, contacted along its length; kind is n or p
+proc tap {kind x0 y0 x1 y1} {
     global tap_inset
-    foreach layer {nsubdiff locali metal1} {
+    foreach layer [list ${kind}subdiff locali metal1] {
         rect $layer $x0 $y0 $x1 $y1
     }
-    foreach layer {nsubdiffcont viali} {
-        rect $layer [expr {$x0 + $tap_inset}] [expr {$y0 + $tap_inset}] [expr {$x1 - $tap_inset}] [expr {$y1 - $tap_inset}]
-    }
-}
-
-proc ptap {x0 y0 x1 y1} {
-    global tap_inset
-    foreach layer {psubdiff locali metal1} {
-        rect $layer $x0 $y0 $x1 $y1
-    }
-    foreach layer {psubdiffcont viali} {
+    foreach layer [list ${kind}subdiffcont viali] {
         rect $layer [expr {$x0 + $tap_inset}] [expr {$y0 + $tap_inset}] [expr {$x1 - $tap_inset}] [expr {$y1 - $tap_inset}]
     }
 }
@@ -455,7 +445,7 @@ proc build {} {
     }
     set well_top [expr {$su_y + $sy1}]
     set well_right [expr {$column_x + max($ux1, $sx1)}]
-    ntap $ntap_x0 $column_bottom $ntap_x1 $well_top
+    tap n $ntap_x0 $column_bottom $ntap_x1 $well_top
     rect nwell [expr {$ntap_x0 - $well_margin}] [expr {$column_bottom - $well_margin}] $well_right [expr {$well_top + $well_margin}]
     foreach y [concat $su_y $unit_ys] source [concat $su_s [lrepeat $units $s_dx]] drain [concat $su_d [lrepeat $units $d_dx]] {
         rect metal1 $ntap_x1 [expr {$y - 0.15}] [expr {$column_x + $source + 0.115}] [expr {$y + 0.15}]
@@ -507,7 +497,7 @@ proc build {} {
     antler::block::place [dict get $mos su_pull cell] su_pull_1 $su_pull_x $su_y
     set ptap_y1 [expr {$su_y + $ndy0 - $tap_gap}]
     set ptap_y0 [expr {$ptap_y1 - $tap_width}]
-    ptap [expr {$su_n_x + $nx0}] $ptap_y0 [expr {$su_pull_x + $qx1}] $ptap_y1
+    tap p [expr {$su_n_x + $nx0}] $ptap_y0 [expr {$su_pull_x + $qx1}] $ptap_y1
     rect metal1 [expr {$su_pull_x + $qx1 - 0.5}] $ptap_y0 [expr {[lindex $pnp_ring 0] + $bridge_overlap}] $ptap_y1
     foreach x [list [expr {$su_n_x + $n_s}] [expr {$su_pull_x + $q_s}]] {
         rect metal1 [expr {$x - 0.115}] $ptap_y1 [expr {$x + 0.115}] $n_y

@@ -329,4 +329,33 @@ test size-difference-missing {a corner without the block's differences stops the
     antler::bandgap::size_width $design $data $all 2.85 {tc_difference {tt {0.0 0.0}}}
 } -returnCodes error -result {width 2.85: the block's tc differences have no pair for corner ss_cold}
 
+# sweeps of the supply within a sweep of temperature
+proc sweep_figures {temps vdd args} {
+    set figures [dict create total [expr {3 * [llength $temps]}] inner 3]
+    set k 0
+    foreach celsius $temps {
+        dict set figures temp_$k $celsius
+        dict set figures supply_$k $vdd
+        dict set figures vref_$k 1.2
+        dict set figures vos_$k 1e-6
+        dict set figures ione_$k 2e-6
+        dict set figures itwo_$k 2e-6
+        dict set figures va_$k 0.7
+        incr k
+    }
+    return [dict merge $figures $args]
+}
+
+test sweep-rows-read {each temperature's row from the end of its supply sweep} -body {
+    antler::corebench::sweep_rows [sweep_figures {-40 125} 1.8] {-40 125} 1.8
+} -result {{-40 1.2 1e-6 2e-6 2e-6 0.7} {125 1.2 1e-6 2e-6 2e-6 0.7}}
+
+test sweep-rows-count {a sweep whose points are not whole supply sweeps fails} -body {
+    antler::corebench::sweep_rows [sweep_figures {-40 125} 1.8 total 7] {-40 125} 1.8
+} -returnCodes error -result {block bench: the sweep has 7 points, not 2 supply sweeps of 3}
+
+test sweep-rows-supply {a supply sweep that ends just off the supply fails} -body {
+    antler::corebench::sweep_rows [sweep_figures {-40 125} 1.8 supply_1 1.80001] {-40 125} 1.8
+} -returnCodes error -result {block bench: the supply sweep at 125 C ends at 1.80001 V, not 1.8 V}
+
 cleanupTests

@@ -547,14 +547,15 @@ proc ::antler::ampbench::report {outcome rows} {
     lappend lines "" "## Loop gain against the pass stage's formula at tt" "" \
         [format "The pass stage gives gm_pass (R2 + re || R2 + R1 + re) (d(vb - va) / dvref) = %.4f, with the vref node at %.1f kohm and a feedback factor of %.4f. The amplifier's DC gain times it is %.2f dB, and the loop gain by double injection %.2f dB." \
             [dict get $hand stage] [expr {[dict get $hand load] / 1e3}] [dict get $hand beta] [dict get $hand loop] [dict get $hand measured]]
-    lappend lines "" "## Working point" ""
-    set faults [dict get $outcome faults]
-    if {[llength $faults] == 0} {
-        lappend lines "Every operating point, sweep point and sample is on the working point."
-    } else {
-        foreach fault $faults {
-            lappend lines "- $fault"
-        }
-    }
+    lappend lines "" "## Working point" "" {*}[working_point [dict get $outcome faults] \
+        "Every operating point, sweep point and sample is on the working point."]
     return [join $lines \n]\n
+}
+
+# a report's lines on the working point: the sentence when no point is off it, or each fault
+proc ::antler::ampbench::working_point {faults clean} {
+    if {[llength $faults] == 0} {
+        return [list $clean]
+    }
+    return [lmap fault $faults {string cat "- " $fault}]
 }

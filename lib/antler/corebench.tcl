@@ -630,14 +630,7 @@ proc ::antler::corebench::report {design outcome rows} {
     dict for {celsius check} [dict get $outcome hand] {
         lappend lines [format "| %s | %.3f | %.3f |" $celsius [expr {[dict get $check measured] * 1e3}] [expr {[dict get $check hand] * 1e3}]]
     }
-    lappend lines "" "## Working point" ""
-    set faults [dict get $outcome faults]
-    if {[llength $faults] == 0} {
-        lappend lines "Every operating point and sweep point is on the working point."
-    } else {
-        foreach fault $faults {
-            lappend lines "- $fault"
-        }
-    }
+    lappend lines "" "## Working point" "" {*}[::antler::ampbench::working_point [dict get $outcome faults] \
+        "Every operating point and sweep point is on the working point."]
     return [join $lines \n]\n
 }
