@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds one row for each finding against the design: the design review of the architecture (DR1 to DR15), its second review (SR1 to SR3), the review of the built stage 1 (R1 to R9), the findings of stages 2 and 3 (C1 to C6), the review of the first built parts (RV1 to RV9), the findings of stage 4 (C7 to C12), and the findings of stage 5 (C13 to C20). Each row gives the failing case, the severity, the fix or the reason for none, the test or run that covers the finding, and its state. A finding stays open until the named test or run exists and passes, and an open finding is named on the pending list ``signoff/pending``.
+This table holds one row for each finding against the design: the design review of the architecture (DR1 to DR15), its second review (SR1 to SR3), the review of the built stage 1 (R1 to R9), the findings of stages 2 and 3 (C1 to C6), the review of the first built parts (RV1 to RV9), the findings of stage 4 (C7 to C12), and the findings of stage 5 (C13 to C21). Each row gives the failing case, the severity, the fix or the reason for none, the test or run that covers the finding, and its state. A finding stays open until the named test or run exists and passes, and an open finding is named on the pending list ``signoff/pending``.
 
 Severity
 --------
@@ -538,3 +538,10 @@ Stage 5 findings
      - The emitter paths are matched (row C17) and the ratio is re-solved with the block's measured differences (row C19).
      - ``make block`` and ``make tc-body``: 38.14 ppm/C in model 0 at ss_cold and 38.14 ppm/C in model 1 at sf, a margin of 1.86 ppm/C. signoff's tc row on the extracted block gives the model 0 figures.
      - fixed
+   * - C21
+     - The documents gave the supply rejection row as unmeasured.
+     - The extracted block fails it at every corner, since Cc and Rc hold the pass gate to vref.
+     - low
+     - The documents say so.
+     - Its bench is not built.
+     - open, ``bandgap:spec:psrr*``

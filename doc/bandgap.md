@@ -130,7 +130,7 @@ The tc and vref figures are from `signoff sim signoff/bandgap.toml tc` and `sign
 | vref_sigma | ss_hot | 0.006151258 V | at most 0.01 V | met |
 | vref_value | ff_hot | 1.210729 V | 1.17 to 1.27 V | met (stretch) |
 
-The worst box TC is 38.14 ppm/C in both models, which leaves 1.86 ppm/C under the limit. The block bench's own model 0 sweeps lie within 0.02 ppm/C of signoff's at every corner.
+The worst box TC is 38.14 ppm/C in both models, which leaves 1.86 ppm/C under the limit. These are figures of the nominal block. Mismatch spreads the box TC, and some untrimmed mismatch samples exceed 40 ppm/C. The block bench's own model 0 sweeps lie within 0.02 ppm/C of signoff's at every corner.
 
 ## Special cases
 
@@ -149,4 +149,4 @@ The amplifier's second operating point, in which the tail outruns what the load 
 
 The tool's equations, with the committed wiring and the amplifier's measured offset, read the block's box TC in model 1 up to 2.27 ppm/C low, at ff_cold and ff_hot, against the 1 ppm/C that `make block` allows (`predict_block_tc`). Model 0 lies within 0.94 ppm/C. The cause is not known (row C19), and `doc/predictions.md` gives the comparison at every corner. The sizing takes the block's measured differences into the ratio, so the drawn ratio rests on the block's figures and not on the equations alone. The row is listed as `miss:tc-body-prediction` in `signoff/pending`, and `bin/antler block` reports it as a miss while it is listed and fails it once it passes while still listed.
 
-The supply current, line regulation, supply rejection and start-up time rows of the specification have no bench yet and stand in `signoff/pending`. The start-up circuit is in the block, and the held-gate runs above are the project's own test of it.
+The extracted block fails the supply rejection row at every corner, because Cc and Rc hold the pass gate to vref, so the rejection at 1 kHz is about the loop gain there. Its bench is not built yet. The supply current, line regulation and start-up time rows have no bench yet. The start-up circuit is in the block, and the held-gate runs above are the project's own test of it.
